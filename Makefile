@@ -1,0 +1,70 @@
+# Arkramp build and test targets
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: all density rtl synth gates logic-test logic-figures logic-test-gates script-test signoff test
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# whole modulator at typical, 4 MHz, +1/2 full scale
+all: density
+
+density: rtl
+	signoff sim signoff/arkramp.toml density --corner tt --at fs_mhz=4 --at input_fs=0.5 -j 1
+
+# what CI runs
+test: rtl gates logic-test script-test signoff
+
+script-test:
+	tclsh tests/figures_test.tcl
+
+signoff: rtl gates
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+build:
+	mkdir -p build
+
+# phase controller
+
+rtl: build/phase_controller.vvp
+
+build/phase_controller.vvp: rtl/phase_controller.sv | build
+	iverilog -g2012 -o $@ $<
+
+synth: build/phase_controller_synth.v
+
+build/phase_controller_synth.v: rtl/phase_controller.sv scripts/synth_phase_controller.tcl scripts/sg13g2_set_flops.v | build
+	TMPDIR=/tmp yosys -q -l build/phase_controller_synth.log -c scripts/synth_phase_controller.tcl
+
+gates: build/phase_controller_gates.spice
+
+build/phase_controller_gates.spice: build/phase_controller_synth.v scripts/write_phase_controller_spice.tcl
+	tclsh scripts/write_phase_controller_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+build/phase_controller_tb.vvp: rtl/phase_controller.sv tests/logic/phase_controller_tb.sv | build
+	iverilog -g2012 -o $@ $^
+
+build/phase_controller_reset_tb.vvp: rtl/phase_controller.sv tests/logic/phase_controller_reset_tb.sv | build
+	iverilog -g2012 -o $@ $^
+
+logic-test: build/phase_controller_tb.vvp build/phase_controller_reset_tb.vvp
+	vvp -n build/phase_controller_tb.vvp
+	vvp -n build/phase_controller_reset_tb.vvp
+
+# figures for the sign-off's logic rows
+logic-figures: build/phase_controller_tb.vvp build/phase_controller_reset_tb.vvp
+	@tclsh scripts/logic_bench.tcl
+
+# The same benches on the synthesised netlist. Icarus reports every specify path of the
+# cell models that it can't use, so its messages go to a log that is shown on failure.
+GATE_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+build/phase_controller_gates_tb.vvp: build/phase_controller_synth.v tests/logic/phase_controller_tb.sv
+	iverilog -g2012 -o $@ $^ $(GATE_MODELS) 2> $@.log || { cat $@.log; exit 1; }
+
+build/phase_controller_gates_reset_tb.vvp: build/phase_controller_synth.v tests/logic/phase_controller_reset_tb.sv
+	iverilog -g2012 -o $@ $^ $(GATE_MODELS) 2> $@.log || { cat $@.log; exit 1; }
+
+logic-test-gates: build/phase_controller_gates_tb.vvp build/phase_controller_gates_reset_tb.vvp
+	vvp -n build/phase_controller_gates_tb.vvp
+	vvp -n build/phase_controller_gates_reset_tb.vvp

@@ -1,0 +1,65 @@
+* Arkramp power bench: whole modulator with the controller's gate netlist, 40 samples
+
+* Power is the mean supply current over samples 0 to 39 after reset, times VDD. IBIAS is
+* drawn from VDD too, so it is counted. RST_N rises 0.3 tick after clock edge 64, so sample 0
+* starts at edge 66.
+.include design/arkramp.spice
+.include build/phase_controller_gates.spice
+
+.param tick = {1/(32*fs_mhz*1e6)}
+.param edge = 100p
+.param release = {64.3*tick}
+.param modev = {fs_mhz > 2 ? vdd : 0}
+.param u = {0.5*input_fs}
+.csparam tick = {tick}
+.csparam half = {vdd/2}
+
+* supply, references and bias
+vdd vdd 0 {vdd}
+vcm vcm0 0 0.55
+rcm vcm0 vcm 50
+vrefp vrefp0 0 0.8
+rrefp vrefp0 vrefp 50
+vrefn vrefn0 0 0.3
+rrefn vrefn0 vrefn 50
+ibias vdd ibias 5u
+ribias ibias 0 10meg
+
+* input through 1 kOhm and 1 pF
+vinp inp0 0 {0.55+u/2}
+vinn inn0 0 {0.55-u/2}
+rinp inp0 inp 1k
+cinp inp 0 1p
+rinn inn0 inn 1k
+cinn inn 0 1p
+
+* clock, reset and mode through 50 Ohm. The clock is a clipped sine with edges of about
+* 170 ps at either rate. A pulse source would put two breakpoints on every edge, and those
+* cost a quarter of the run's time points.
+bclk clk0 0 v = {vdd/2}*(1 + tanh({48/fs_mhz}*sin(2*pi*time/{tick})))
+rclk clk0 clk 50
+vrst rstn0 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+rrst rstn0 rst_n 50
+vmode mode0 0 {modev}
+rmode mode0 mode 50
+
+* pin loads
+cbit bit 0 2p
+cstrobe strobe 0 2p
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
+
+* The run starts from zero charge with the supplies on, like a power-up, because a
+* switched-capacitor circuit has no unique operating point.
+.tran 1n {(66+40*32)*tick} uic
+
+.control
+save i(vdd)
+run
+let from = 66*tick
+let to = (66 + 40*32)*tick
+meas tran supply avg i(vdd) from=$&from to=$&to
+let power_mw = -1000*supply*2*half
+echo "power_mw = $&power_mw"
+.endc
+.end
