@@ -50,7 +50,11 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
 * The run starts from zero charge with the supplies on, like a power-up, because a
 * switched-capacitor circuit has no unique operating point.
-.tran 1n {(66+144*32+4)*tick} uic
+* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz. Bits, averages
+* and common-mode errors of millivolts need no tighter reltol than 1e-3, which takes a
+* third off the run against the transfer bench's 1e-4.
+.options reltol=1e-3
+.tran {tick/8} {(66+144*32+4)*tick} uic
 
 .control
 save v(bit) v(strobe)

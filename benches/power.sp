@@ -33,10 +33,10 @@ cinp inp 0 1p
 rinn inn0 inn 1k
 cinn inn 0 1p
 
-* clock, reset and mode through 50 Ohm. The clock is a clipped sine with edges of about
-* 170 ps at either rate. A pulse source would put two breakpoints on every edge, and those
-* cost a quarter of the run's time points.
-bclk clk0 0 v = {vdd/2}*(1 + tanh({48/fs_mhz}*sin(2*pi*time/{tick})))
+* clock, reset and mode through 50 Ohm. The clock drives the controller's flip-flops here,
+* so it keeps sharp 100 ps edges and their breakpoints: a clipped sine let the solver step
+* across an edge and stop at the flip-flops.
+vclk clk0 0 pulse(0 {vdd} 0 {edge} {edge} {tick/2-edge} {tick})
 rclk clk0 clk 50
 vrst rstn0 0 pwl(0 0 {release} 0 {release+edge} {vdd})
 rrst rstn0 rst_n 50
@@ -51,7 +51,11 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
 * The run starts from zero charge with the supplies on, like a power-up, because a
 * switched-capacitor circuit has no unique operating point.
-.tran 1n {(66+40*32)*tick} uic
+* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz. Bits, averages
+* and common-mode errors of millivolts need no tighter reltol than 1e-3, which takes a
+* third off the run against the transfer bench's 1e-4.
+.options reltol=1e-3
+.tran {tick/8} {(66+40*32)*tick} uic
 
 .control
 save i(vdd)
