@@ -2,7 +2,7 @@
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all density rtl synth gates logic-test logic-figures logic-test-gates script-test signoff test
+.PHONY: all density long rtl synth gates logic-test logic-figures logic-test-gates script-test signoff test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -10,7 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: density
 
 density: rtl
-	signoff sim signoff/arkramp.toml density --corner tt --at fs_mhz=4 --at input_fs=0.5 -j 1
+	signoff sim benches/long.toml density --corner tt --at fs_mhz=4 --at input_fs=0.5 -j 1
+
+# The whole-circuit runs that CI stops at their time limit: density, then power, at typical
+# and both rates. Hours, not minutes: see the design notes' timed run.
+long: rtl gates
+	signoff sim benches/long.toml density --corner tt --out build/long/density -j 4
+	signoff sim benches/long.toml power --corner tt --out build/long/power -j 2
 
 # what CI runs
 test: rtl gates logic-test script-test signoff

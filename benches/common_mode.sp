@@ -14,7 +14,9 @@
 .param release = {64.3*tick}
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = 0
+.param tstop = {(66+24*32+4)*tick}
 .csparam tick = {tick}
+.csparam tstop = {tstop}
 .csparam half = {vdd/2}
 
 * supply, references and bias
@@ -54,42 +56,46 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
 * The run starts from zero charge with the supplies on, like a power-up, because a
 * switched-capacitor circuit has no unique operating point.
-* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz. Bits, averages
-* and common-mode errors of millivolts need no tighter reltol than 1e-3, which takes a
-* third off the run against the transfer bench's 1e-4.
-.options reltol=1e-3
-.tran {tick/8} {(66+24*32+4)*tick} uic
+* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz.
+.tran {tick/8} {tstop} uic
 
 .control
 save v(strobe) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
-let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2 - 0.55
-let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2 - 0.55
-let worst1 = 0
-let worst2 = 0
-meas tran first when v(strobe)=$&half rise=1
-let tb = first + 0.5*tick
-meas tran c1b find cm1 at=$&tb
-meas tran c2b find cm2 at=$&tb
-let start1_mv = 1000*c1b
-let start2_mv = 1000*c2b
-let k = 0
-while k < 24
-  let te = first + (32*k + 23.5)*tick
-  meas tran c1k find cm1 at=$&te
-  meas tran c2k find cm2 at=$&te
-  if k ge 16
-    let worst1 = max(worst1, abs(c1k))
-    let worst2 = max(worst2, abs(c2k))
+* a run that stopped short voids its figures
+let last = length(time) - 1
+let tend = time[last]
+if tend < 0.9999*tstop
+  echo "error: the transient stopped at $&tend s, before $&tstop s"
+else
+  let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2 - 0.55
+  let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2 - 0.55
+  let worst1 = 0
+  let worst2 = 0
+  meas tran first when v(strobe)=$&half rise=1
+  let tb = first + 0.5*tick
+  meas tran c1b find cm1 at=$&tb
+  meas tran c2b find cm2 at=$&tb
+  let start1_mv = 1000*c1b
+  let start2_mv = 1000*c2b
+  let k = 0
+  while k < 24
+    let te = first + (32*k + 23.5)*tick
+    meas tran c1k find cm1 at=$&te
+    meas tran c2k find cm2 at=$&te
+    if k ge 16
+      let worst1 = max(worst1, abs(c1k))
+      let worst2 = max(worst2, abs(c2k))
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let integrator1_error_mv = 1000*worst1
+  let integrator2_error_mv = 1000*worst2
+  * common mode just before the first transfer, to show the disturbance
+  echo "integrator1_start_mv = $&start1_mv"
+  echo "integrator2_start_mv = $&start2_mv"
+  echo "integrator1_error_mv = $&integrator1_error_mv"
+  echo "integrator2_error_mv = $&integrator2_error_mv"
 end
-let integrator1_error_mv = 1000*worst1
-let integrator2_error_mv = 1000*worst2
-* common mode just before the first transfer, to show the disturbance
-echo "integrator1_start_mv = $&start1_mv"
-echo "integrator2_start_mv = $&start2_mv"
-echo "integrator1_error_mv = $&integrator1_error_mv"
-echo "integrator2_error_mv = $&integrator2_error_mv"
 .endc
 .end

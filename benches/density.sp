@@ -10,7 +10,9 @@
 .param release = {64.3*tick}
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = {0.5*input_fs}
+.param tstop = {(66+144*32+4)*tick}
 .csparam tick = {tick}
+.csparam tstop = {tstop}
 .csparam half = {vdd/2}
 
 * supply, references and bias
@@ -50,34 +52,38 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
 * The run starts from zero charge with the supplies on, like a power-up, because a
 * switched-capacitor circuit has no unique operating point.
-* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz. Bits, averages
-* and common-mode errors of millivolts need no tighter reltol than 1e-3, which takes a
-* third off the run against the transfer bench's 1e-4.
-.options reltol=1e-3
-.tran {tick/8} {(66+144*32+4)*tick} uic
+* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz.
+.tran {tick/8} {tstop} uic
 
 .control
 save v(bit) v(strobe)
 run
-let ones = 0
-let high = 0
-meas tran first when v(strobe)=$&half rise=1
-let k = 16
-while k < 144
-  let tb = first + (32*k + 0.5)*tick
-  meas tran bk find v(bit) at=$&tb
-  meas tran sk find v(strobe) at=$&tb
-  let ones = ones + (bk gt half)
-  let high = high + (sk gt half)
-  let k = k + 1
-end
-* a STROBE that is not high where expected voids the count
-echo "strobes_seen = $&high"
-if high = 128
-  let density = ones/128
-  echo "density = $&density"
+* a run that stopped short voids its figures
+let last = length(time) - 1
+let tend = time[last]
+if tend < 0.9999*tstop
+  echo "error: the transient stopped at $&tend s, before $&tstop s"
 else
-  echo "error: STROBE missed its expected time, no density"
+  let ones = 0
+  let high = 0
+  meas tran first when v(strobe)=$&half rise=1
+  let k = 16
+  while k < 144
+    let tb = first + (32*k + 0.5)*tick
+    meas tran bk find v(bit) at=$&tb
+    meas tran sk find v(strobe) at=$&tb
+    let ones = ones + (bk gt half)
+    let high = high + (sk gt half)
+    let k = k + 1
+  end
+  * a STROBE that is not high where expected voids the count
+  echo "strobes_seen = $&high"
+  if high = 128
+    let density = ones/128
+    echo "density = $&density"
+  else
+    echo "error: STROBE missed its expected time, no density"
+  end
 end
 .endc
 .end

@@ -11,7 +11,9 @@
 .param release = {64.3*tick}
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = {0.5*input_fs}
+.param tstop = {(66+40*32)*tick}
 .csparam tick = {tick}
+.csparam tstop = {tstop}
 .csparam half = {vdd/2}
 
 * supply, references and bias
@@ -51,19 +53,23 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
 * The run starts from zero charge with the supplies on, like a power-up, because a
 * switched-capacitor circuit has no unique operating point.
-* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz. Bits, averages
-* and common-mode errors of millivolts need no tighter reltol than 1e-3, which takes a
-* third off the run against the transfer bench's 1e-4.
-.options reltol=1e-3
-.tran {tick/8} {(66+40*32)*tick} uic
+* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz.
+.tran {tick/8} {tstop} uic
 
 .control
 save i(vdd)
 run
-let from = 66*tick
-let to = (66 + 40*32)*tick
-meas tran supply avg i(vdd) from=$&from to=$&to
-let power_mw = -1000*supply*2*half
-echo "power_mw = $&power_mw"
+* a run that stopped short voids its figures
+let last = length(time) - 1
+let tend = time[last]
+if tend < 0.9999*tstop
+  echo "error: the transient stopped at $&tend s, before $&tstop s"
+else
+  let from = 66*tick
+  let to = (66 + 40*32)*tick
+  meas tran supply avg i(vdd) from=$&from to=$&to
+  let power_mw = -1000*supply*2*half
+  echo "power_mw = $&power_mw"
+end
 .endc
 .end

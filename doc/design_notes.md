@@ -56,9 +56,17 @@ Each entry is a failure met while building the first transistor cut: what failed
 
 **No operating point.** The whole circuit and the integrator benches stopped in the operating point (timestep too small), because a switched-capacitor circuit has floating nodes and no unique DC solution. Every transient starts from zero charge with the supplies on (uic), like a power-up, and the first sample is not counted.
 
-**Timestep too small at node vcm.** Runs stopped at a comparator crossing with method=gear and default tolerances, or with reltol = 1e-3. With trap, reltol = 1e-4, abstol = 1e-11, vntol = 1e-5 and chgtol = 1e-15 every bench runs through.
+**Timestep too small at node vcm.** Runs stopped at a comparator crossing with method=gear and default tolerances, and with trap, which rang at the corners of the ramps (2 of 60 offset samples and the 1 MHz power run in the first sign-off run, at reltol = 1e-4). Gear with reltol = 1e-4, abstol = 1e-11, vntol = 1e-5 and chgtol = 1e-15 has run through every bench since.
 
-**Cost of the clock.** A pulse clock put two breakpoints on every edge, which cost a quarter of the whole circuit's time points. The benches drive CLK with a clipped sine of the same rate, with edges of about 170 ps.
+**Looser tolerances stop the whole circuit.** reltol = 1e-3 would take a third off a whole-circuit run, but most long runs then stopped with 'timestep too small', many within 20 samples: with gear and trap, with abstol = 1e-12 and vntol = 1e-6, with chgtol = 1e-14, with cshunt = 1e-16, with gmin = 1e-10 and with trtol = 1 or 7. The failures fall on latch and ramp-control edges, after the solver had taken its largest steps up to them. The whole circuit keeps reltol = 1e-4.
+
+**Cost of the clock.** A pulse clock put two breakpoints on every edge, which cost a quarter of the whole circuit's time points. The density and common-mode benches drive CLK with a clipped sine of the same rate, with edges of about 170 ps. The power bench keeps a pulse clock: it clocks the controller's flip-flops on transistors, and with the clipped sine the solver stepped across an edge and stopped at node clk.
+
+**Idle points at 1 MHz.** A 1 ns step limit gave 31 points in every idle tick at 1 MHz, a quarter of a sample's points. The whole-circuit benches limit the step to 1/8 tick instead.
+
+**Two threads a run.** ngspice evaluated the devices on two OpenMP threads, and the second spun a whole core. With eight decks at once, as the sign-off runs them, a run that took 72 s alone had not finished after 7 minutes, and the density runs of the first sign-off run reached the 30-minute limit. The configuration sets num_threads = 1; eight decks at once then take 100 s each.
+
+**trtol cut to 1.** ngspice sets trtol to 1 in any deck with XSPICE devices, here the controller's bridges, which makes the density and common-mode runs take about twice as long as with ngspice's default of 7. With xtrtol = 7 the common-mode runs at ss_cold stopped at 1.6 and 2.6 us (timestep too small at vcm), and with trtol = 1 they ran past those points, so the configuration keeps trtol = 1.
 
 ## Timed run
 
