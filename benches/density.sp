@@ -56,6 +56,9 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 .tran {tick/8} {tstop} uic
 
 .control
+* trtol 7, ngspice's default, in place of the 1 that the controller's XSPICE bridges
+* impose: it halves the run. The common-mode bench keeps 1, which its ss_cold runs needed.
+set xtrtol=7
 save v(bit) v(strobe)
 run
 * a run that stopped short voids its figures

@@ -66,7 +66,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - The plan's cost per whole-circuit sample was not measured.
      - moderate
      - A timed 4-sample whole-circuit run comes first; long benches set their time limit to twice the measured time.
-     - Timed run at tt: about 29 s of CPU a sample alone (design notes, timed run), more than twice the plan's estimate. With eight runs at once a 146-sample density run takes DENSITY_TIME, which CI's two hours cannot hold beside the other runs: CI stops the density and power runs at 15 minutes and lists their rows as pending, and make long runs them in full.
+     - Timed run at tt: about 29 s of CPU a sample alone (design notes, timed run), more than twice the plan's estimate. With eight to twelve runs at once a 146-sample density run took about 110 minutes at 4 MHz, and CI's two hours cannot hold the density, power and common-mode runs together (about 26 core-hours): CI stops the density and power runs at 15 minutes and lists their rows as pending, and make long runs them in full.
    * - R12
      - The CMFB set a fine sink that MODE does not scale.
      - minor

@@ -27,6 +27,7 @@ This is the first transistor cut: every block is hand-written SPICE on sg13_lv a
 | rtl/phase_controller.sv | 32-tick schedule, Cs2 pair select, coarse and fine time-outs, decision register |
 | design/phase_controller_cosim.spice | the controller's RTL in ngspice through d_cosim and Icarus |
 | scripts/ | synthesis on sg13g2_stdcell, the gate netlist's SPICE writer, the transfer and logic figures |
+| benches/long.toml | the sign-off configuration with longer time limits, for make long |
 | benches/ | ngspice decks, one a figure group |
 | signoff/ | the sign-off configuration, the specification's locked rows (copied unchanged) and the open items |
 | tests/ | controller benches, tests of the figure scripts, planted faults |
@@ -38,26 +39,27 @@ The project needs the machine's tools as installed: ngspice 45 with the kit's OS
 
     make          # whole modulator at typical, 4 MHz, +1/2 full scale: prints the density
     make test     # what CI runs: controller benches, script tests, then signoff run on signoff/*.toml
+    make long     # density and power at typical, run to the end: hours
 
-`make test` takes over an hour on 8 cores: the whole-circuit benches run 24 to 146 samples of 709 transistors each, at every corner. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
+`make test` took 70 minutes on 8 cores. CI stops the density and power runs at 15 minutes, because the whole set cannot run in its two hours, and lists their rows as pending; `make long` runs them in full. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
 
 ## Results
 
-Figures from the schematic (no layout is drawn), each from one `signoff sim` run of the bench named, on 8 cores with gear, reltol = 1e-4. The whole-circuit runs that CI stops at its time limit come from `make long`.
+Figures from the schematic (no layout is drawn), from the sign-off run of 2026-12-23 in a clean clone (`.ci/run`, SIGNOFF OPEN), gear with reltol = 1e-4. The density figures come from the density step of `make long` (`signoff sim benches/long.toml density --corner tt`), run the same day, because CI stops the density and power runs at its time limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench and run |
 |---|---|---|---|---|---|
-| transfer_error, 4 MHz | at most 3 mV | 2.13 mV | 220.8 mV (missed) | 2.72 mV | transfer |
-| comparator_offset, sigma of 30 | at most 5 mV | 3.8 mV (1 and 4 MHz) | | | offset, tt only |
+| transfer_error, 4 MHz | at most 3 mV | 2.13 mV | 220.7 mV (missed) | 2.72 mV | transfer |
+| comparator_offset, sigma of 30 | at most 5 mV | 3.84 mV (1 and 4 MHz) | | | offset, tt only |
 | ktc_noise, 125 C (estimate from .noise) | at most 30 uV | 18.3 uV | 17.5 uV | 19.3 uV | noise |
-| density_high_4mhz | 0.73 to 0.77 | DH4 | not run | not run | density, make long |
-| density_low_4mhz | 0.23 to 0.27 | DL4 | not run | not run | density, make long |
+| density_high_4mhz | 0.73 to 0.77 | 0.75 | not run | not run | density, make long |
+| density_low_4mhz | 0.23 to 0.27 | 0.25 | not run | not run | density, make long |
 | density_high_1mhz | 0.73 to 0.77 | DH1 | | | density, make long |
 | density_low_1mhz | 0.23 to 0.27 | DL1 | | | density, make long |
-| power_4mhz | at most 0.6 mW | PW4 | | | power |
-| power_1mhz | at most 0.35 mW | PW1 | | | power |
-| common_mode_integrator1, 4 MHz / 1 MHz | at most 10 mV | CM1TT | CM1SS | CM1FF | common_mode |
-| common_mode_integrator2, 4 MHz / 1 MHz | at most 10 mV | CM2TT | CM2SS | CM2FF | common_mode |
+| power_4mhz | at most 0.6 mW | not measured | | | power |
+| power_1mhz | at most 0.35 mW | not measured | | | power |
+| common_mode_integrator1, 4 MHz / 1 MHz | at most 10 mV | 2.2 / 0.8 mV | 124.2 (missed) / 3.1 mV | 3.2 / 4.4 mV | common_mode |
+| common_mode_integrator2, 4 MHz / 1 MHz | at most 10 mV | 1.4 / 4.0 mV | 97.9 (missed) / 5.8 mV | 2.3 / 9.9 mV | common_mode |
 | hold_droop, 1 MHz | at most 0.006 | 0.00052 | 0.00005 | 0.00123 | hold |
 | ron_summing_path | at most 2000 Ohm | 987 | 1728 | 744 | switch_resistance |
 | ron_input | at most 5000 Ohm | 2837 | 4435 | 2610 | switch_resistance |
@@ -66,7 +68,7 @@ Figures from the schematic (no layout is drawn), each from one `signoff sim` run
 | driver_stress | at most 1.65 V | 1.27 V | 1.28 V | 1.37 V | switch_resistance |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic (Icarus, RTL) |
 
-The rows sndr, model_agreement and the controller's flow rows are not built. The 146-sample density runs and the 40-sample power runs do not fit in CI's two hours (design notes, timed run), so CI stops them and lists them as pending.
+The rows sndr, model_agreement and the controller's flow rows are not built. The 146-sample density runs and the 40-sample power runs do not fit in CI's two hours (design notes, timed run), so CI stops them and lists them as pending. No power figure exists yet: runs at reltol 1e-3 stopped with 'timestep too small', and one at 1e-4 takes about four hours.
 
 ## Open items
 

@@ -66,8 +66,20 @@ Each entry is a failure met while building the first transistor cut: what failed
 
 **Two threads a run.** ngspice evaluated the devices on two OpenMP threads, and the second spun a whole core. With eight decks at once, as the sign-off runs them, a run that took 72 s alone had not finished after 7 minutes, and the density runs of the first sign-off run reached the 30-minute limit. The configuration sets num_threads = 1; eight decks at once then take 100 s each.
 
-**trtol cut to 1.** ngspice sets trtol to 1 in any deck with XSPICE devices, here the controller's bridges, which makes the density and common-mode runs take about twice as long as with ngspice's default of 7. With xtrtol = 7 the common-mode runs at ss_cold stopped at 1.6 and 2.6 us (timestep too small at vcm), and with trtol = 1 they ran past those points, so the configuration keeps trtol = 1.
+**trtol cut to 1.** ngspice sets trtol to 1 in any deck with XSPICE devices, here the controller's bridges, which makes the density and common-mode runs take about twice as long as with ngspice's default of 7. With xtrtol = 7 the common-mode runs at ss_cold stopped at 1.6 and 2.6 us (timestep too small at vcm), and with trtol = 1 they ran past those points. The common-mode bench keeps trtol = 1; the density bench sets xtrtol = 7, and its 146-sample runs at tt ran through with it.
 
 ## Timed run
 
-A 4-sample run of the whole circuit at tt, 4 MHz and +1/2 full scale, before the long benches were written, took 230 s of CPU for 198 ticks (2 samples in reset, then 4 samples), with 13,949 time points and 54,971 iterations: about 37 s a sample once the modulator runs, against the 13 s that the plan estimated. With the clipped-sine clock the same run took 180 s (11,549 time points), about 29 s a sample. The circuit has 709 transistors without the controller; the controller's gate netlist adds 1084.
+A 4-sample run of the whole circuit at tt, 4 MHz and +1/2 full scale, before the long benches were written, took 230 s of CPU for 198 ticks (2 samples in reset, then 4 samples), with 13,949 time points and 54,971 iterations: about 37 s a sample once the modulator runs, against the 13 s that the plan estimated. With the clipped-sine clock the same run took 180 s (11,549 time points), about 29 s a sample. Those runs used two threads. The circuit has 658 transistors without the controller; the controller's gate netlist adds 1084.
+
+With one thread a run and eight to twelve runs at once, as in the sign-off, the costs were:
+
+| Run (tt unless named, gear, reltol 1e-4) | Ticks | Time |
+|---|---|---|
+| common_mode, 24 samples, trtol 7, 4 MHz and 1 MHz | 838 | 15.3 and 16.1 min |
+| common_mode, 24 samples, trtol 1, six corner and rate pairs | 838 | 37 to 41 min |
+| density, 4 MHz, 146 samples, trtol 7 | 4678 | 108 and 111 min |
+| density, 1 MHz, 146 samples, trtol 7 | 4678 | DENSITY1_TIME |
+| power, 4 MHz, 40 samples with the controller's gates | 1346 | about 3.7 h, extrapolated from one minute of the run |
+
+CI has two hours on eight cores, 16 core-hours. Eight density runs, two power runs and six common-mode runs need about 26, so CI stops the density and power runs at 15 minutes and lists their rows as pending, and `make long` runs them in full. The density figures in the README come from such a run (`signoff sim benches/long.toml density --corner tt`).
