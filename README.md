@@ -54,8 +54,8 @@ Figures from the schematic (no layout is drawn), from the sign-off run of 2026-1
 | ktc_noise, 125 C (estimate from .noise) | at most 30 uV | 18.3 uV | 17.5 uV | 19.3 uV | noise |
 | density_high_4mhz | 0.73 to 0.77 | 0.75 | not run | not run | density, make long |
 | density_low_4mhz | 0.23 to 0.27 | 0.25 | not run | not run | density, make long |
-| density_high_1mhz | 0.73 to 0.77 | DH1 | | | density, make long |
-| density_low_1mhz | 0.23 to 0.27 | DL1 | | | density, make long |
+| density_high_1mhz | 0.73 to 0.77 | 0.75 | | | density, make long |
+| density_low_1mhz | 0.23 to 0.27 | 0.25 | | | density, make long |
 | power_4mhz | at most 0.6 mW | not measured | | | power |
 | power_1mhz | at most 0.35 mW | not measured | | | power |
 | common_mode_integrator1, 4 MHz / 1 MHz | at most 10 mV | 2.2 / 0.8 mV | 124.2 (missed) / 3.1 mV | 3.2 / 4.4 mV | common_mode |

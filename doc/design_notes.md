@@ -79,7 +79,7 @@ With one thread a run and eight to twelve runs at once, as in the sign-off, the 
 | common_mode, 24 samples, trtol 7, 4 MHz and 1 MHz | 838 | 15.3 and 16.1 min |
 | common_mode, 24 samples, trtol 1, six corner and rate pairs | 838 | 37 to 41 min |
 | density, 4 MHz, 146 samples, trtol 7 | 4678 | 108 and 111 min |
-| density, 1 MHz, 146 samples, trtol 7 | 4678 | DENSITY1_TIME |
+| density, 1 MHz, 146 samples, trtol 7 | 4678 | 117 and 119 min |
 | power, 4 MHz, 40 samples with the controller's gates | 1346 | about 3.7 h, extrapolated from one minute of the run |
 
 CI has two hours on eight cores, 16 core-hours. Eight density runs, two power runs and six common-mode runs need about 26, so CI stops the density and power runs at 15 minutes and lists their rows as pending, and `make long` runs them in full. The density figures in the README come from such a run (`signoff sim benches/long.toml density --corner tt`).
