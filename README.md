@@ -50,7 +50,7 @@ Figures from the schematic (no layout is drawn), from the sign-off run of 2026-1
 | Row | Limit | tt | ss_cold | ff_hot | Bench and run |
 |---|---|---|---|---|---|
 | transfer_error, 4 MHz | at most 3 mV | 2.13 mV | 220.7 mV (missed) | 2.72 mV | transfer |
-| comparator_offset, sigma of 30 | at most 5 mV | 3.84 mV (1 and 4 MHz) | | | offset, tt only |
+| comparator_offset, sigma of 30 | at most 5 mV | 3.84 and 3.82 mV (1 and 4 MHz) | | | offset, tt only |
 | ktc_noise, 125 C (estimate from .noise) | at most 30 uV | 18.3 uV | 17.5 uV | 19.3 uV | noise |
 | density_high_4mhz | 0.73 to 0.77 | 0.75 | not run | not run | density, make long |
 | density_low_4mhz | 0.23 to 0.27 | 0.25 | not run | not run | density, make long |

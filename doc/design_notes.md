@@ -56,7 +56,7 @@ Each entry is a failure met while building the first transistor cut: what failed
 
 **No operating point.** The whole circuit and the integrator benches stopped in the operating point (timestep too small), because a switched-capacitor circuit has floating nodes and no unique DC solution. Every transient starts from zero charge with the supplies on (uic), like a power-up, and the first sample is not counted.
 
-**Timestep too small at node vcm.** Runs stopped at a comparator crossing with method=gear and default tolerances, and with trap, which rang at the corners of the ramps (2 of 60 offset samples and the 1 MHz power run in the first sign-off run, at reltol = 1e-4). Gear with reltol = 1e-4, abstol = 1e-11, vntol = 1e-5 and chgtol = 1e-15 has run through every bench since.
+**Timestep too small at node vcm.** Runs stopped at a comparator crossing with method=gear and default tolerances, and with trap, which rang at the corners of the ramps (2 of 60 offset samples and the 1 MHz power run in the first sign-off run, at reltol = 1e-4). Gear with reltol = 1e-4, abstol = 1e-11, vntol = 1e-5 and chgtol = 1e-15 has run through every bench of the sign-off runs since, with trtol = 1 in the common-mode bench (below).
 
 **Looser tolerances stop the whole circuit.** reltol = 1e-3 would take a third off a whole-circuit run, but most long runs then stopped with 'timestep too small', many within 20 samples: with gear and trap, with abstol = 1e-12 and vntol = 1e-6, with chgtol = 1e-14, with cshunt = 1e-16, with gmin = 1e-10 and with trtol = 1 or 7. The failures fall on latch and ramp-control edges, after the solver had taken its largest steps up to them. The whole circuit keeps reltol = 1e-4.
 
