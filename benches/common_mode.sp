@@ -56,7 +56,7 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
 * The run starts from zero charge with the supplies on, like a power-up, because a
 * switched-capacitor circuit has no unique operating point.
-* Steps of at most 1/8 tick: 1 ns would cost 20 idle points a tick at 1 MHz.
+* Steps of at most 1/8 tick: 1 ns costs 31 points in every idle tick at 1 MHz.
 .tran {tick/8} {tstop} uic
 
 .control
