@@ -77,7 +77,8 @@ With one thread a run and eight to twelve runs at once, as in the sign-off, the 
 | Run (tt unless named, gear, reltol 1e-4) | Ticks | Time |
 |---|---|---|
 | common_mode, 24 samples, trtol 7, 4 MHz and 1 MHz | 838 | 15.3 and 16.1 min |
-| common_mode, 24 samples, trtol 1, six corner and rate pairs | 838 | 37 to 41 min |
+| common_mode, 24 samples, trtol 1, six corner and rate pairs, eight runs at once | 838 | 24 to 28 min |
+| the same with ten runs at once | 838 | 37 to 41 min |
 | density, 4 MHz, 146 samples, trtol 7 | 4678 | 108 and 111 min |
 | density, 1 MHz, 146 samples, trtol 7 | 4678 | 117 and 119 min |
 | power, 4 MHz, 40 samples with the controller's gates | 1346 | about 3.7 h, extrapolated from one minute of the run |
