@@ -41,7 +41,7 @@ The project needs the machine's tools as installed: ngspice 45 with the kit's OS
     make test     # what CI runs: controller benches, script tests, then signoff run on signoff/*.toml
     make long     # density and power at typical, run to the end: hours
 
-`make test` took 70 minutes on 8 cores. CI stops the density and power runs at 15 minutes, because the whole set cannot run in its two hours, and lists their rows as pending; `make long` runs them in full. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
+`make test` took 52 minutes on 8 cores. CI stops the density and power runs at 15 minutes, because the whole set cannot run in its two hours, and lists their rows as pending; `make long` runs them in full. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
 
 ## Results
 
