@@ -34,7 +34,7 @@ rsource_p source_p inp {rsource}
 rsource_n source_n inn {rsource}
 csum_p inp 0 {csum}
 csum_n inn 0 {csum}
-xdut inp inn out outb bias_main vdd 0 zero_crossing_comparator
+xdut inp inn out outb vdd bias_main vdd 0 zero_crossing_comparator
 * estimated ramp-control gate load
 cload_p out 0 10f
 cload_n outb 0 10f
@@ -47,7 +47,7 @@ rhalf_p half_source_p half_p {rsource}
 rhalf_n half_source_n half_n {rsource}
 chalf_p half_p 0 {csum}
 chalf_n half_n 0 {csum}
-xhalf half_p half_n half_out half_outb bias_half vdd_half 0 zero_crossing_comparator
+xhalf half_p half_n half_out half_outb vdd_half bias_half vdd_half 0 zero_crossing_comparator
 * estimated ramp-control gate load
 chalf_out half_out 0 10f
 chalf_outb half_outb 0 10f
@@ -65,7 +65,7 @@ ccouple_p kick_source_p kick_p 60f
 ccouple_n kick_source_n kick_n 60f
 ckick_p kick_p 0 {csum}
 ckick_n kick_n 0 {csum}
-xkick kick_p kick_n kick_out kick_outb bias_kick vdd_kick 0 zero_crossing_comparator
+xkick kick_p kick_n kick_out kick_outb vdd_kick bias_kick vdd_kick 0 zero_crossing_comparator
 * estimated ramp-control gate load
 ckick_out kick_out 0 10f
 ckick_outb kick_outb 0 10f
@@ -73,7 +73,7 @@ ckick_outb kick_outb 0 10f
 * balanced instance for input capacitance and noise
 vac_p ac_p 0 dc {vcm} ac 1
 vac_n ac_n 0 dc {vcm}
-xac ac_p ac_n ac_out ac_outb bias_ac vdd_ac 0 zero_crossing_comparator
+xac ac_p ac_n ac_out ac_outb vdd_ac bias_ac vdd_ac 0 zero_crossing_comparator
 * estimated ramp-control gate load
 cac_out ac_out 0 10f
 cac_outb ac_outb 0 10f

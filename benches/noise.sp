@@ -43,7 +43,7 @@ vramp ramp 0 0
 .csparam gate_on = {0.55+0.9*vdd}
 .csparam logic_on = {vdd}
 
-xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst ref_hi ref_hi_b ref_lo ref_lo_b ramp ramp c1 r1 vbnc vbpc vdd 0 integrator1
+xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst ramp ref_hi ref_hi_b ref_lo ref_lo_b ramp ramp c1 r1 vbnc vbpc vdd 0 integrator1
 
 .control
 noise v(xint1.lp,xint1.rp) vin dec 10 1k 1t

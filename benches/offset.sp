@@ -37,7 +37,7 @@ roff off0 off 50
 von on0 0 {vdd}
 ron on0 on 50
 
-xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 off off off off off off on off on off off c1 r1 vbnc vbpc vdd 0 integrator1
+xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 off off off off off on off on off on off off c1 r1 vbnc vbpc vdd 0 integrator1
 
 .tran 2n {100n+2*sweep}
 

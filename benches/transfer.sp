@@ -92,8 +92,8 @@ xghold hold g_hold vcm vdd 0 boost_driver
 
 * bias, integrator 1 and its loads
 xbias ibias mode c1 c2 r1 r2 vbnc vbpc vdd 0 bias_mirror
-xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst ref_hi ref_hi_b ref_lo ref_lo_b ramp cto c1 r1 vbnc vbpc vdd 0 integrator1
-xint2 x1p x1n vcm x2p x2n s2p s2n cmp2 g_hold 0 0 g_hold 0 0 g_hold 0 0 c2 r2 vbnc vbpc vdd 0 integrator2
+xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst xfer ref_hi ref_hi_b ref_lo ref_lo_b ramp cto c1 r1 vbnc vbpc vdd 0 integrator1
+xint2 x1p x1n vcm x2p x2n s2p s2n cmp2 g_hold 0 0 g_hold 0 0 g_hold 0 0 0 c2 r2 vbnc vbpc vdd 0 integrator2
 xq inp inn x1p x1n x2p x2n vcm g_inp g_inn g_hold 0 0 dec vdd 0 quantizer
 
 * The run starts from zero charge with the supplies on, like a power-up, because a

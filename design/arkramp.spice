@@ -44,7 +44,7 @@ xgxfra xfr_a_d g_xfr_a vcm vdd vss boost_driver
 xgxfrb xfr_b_d g_xfr_b vcm vdd vss boost_driver
 
 * integrators and quantizer
-xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst ref_hi_d ref_hi_b ref_lo_d ref_lo_b ramp_d cto_d c1 r1 vbnc vbpc vdd vss integrator1
-xint2 x1p x1n vcm x2p x2n s2p s2n cmp2 g_trk_a g_trk_b g_xfr_a g_xfr_b g_samp_e g_xfer g_rst ramp_d cto_d c2 r2 vbnc vbpc vdd vss integrator2
+xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst xfer_d ref_hi_d ref_hi_b ref_lo_d ref_lo_b ramp_d cto_d c1 r1 vbnc vbpc vdd vss integrator1
+xint2 x1p x1n vcm x2p x2n s2p s2n cmp2 g_trk_a g_trk_b g_xfr_a g_xfr_b g_samp_e g_xfer g_rst xfer_d ramp_d cto_d c2 r2 vbnc vbpc vdd vss integrator2
 xq inp inn x1p x1n x2p x2n vcm g_inp g_inn g_xfer g_share sa_clk_d dec vdd vss quantizer
 .ends arkramp

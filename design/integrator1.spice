@@ -3,7 +3,7 @@
 * Cs1 samples the input on its bottom plate (lp, ln) against vcm, then moves to VREFP or
 * VREFN while its top plate joins the summing node. The ramp ends on the summing-node
 * crossing, so the output keeps (Cs1/Cf1)(u - v VREF) on top of its old value.
-.subckt integrator1 inp inn vrefp vrefn vcm outp outn sump sumn cmp g_inp g_inn g_samp_e g_xfer g_rst ref_hi ref_hi_b ref_lo ref_lo_b ramp cto ibias vbn vbnc vbpc vdd vss
+.subckt integrator1 inp inn vrefp vrefn vcm outp outn sump sumn cmp g_inp g_inn g_samp_e g_xfer g_rst xfer ref_hi ref_hi_b ref_lo ref_lo_b ramp cto ibias vbn vbnc vbpc vdd vss
 
 * Cs1p, four 150 fF units
 xcs1p0 rp lp cap_cmim w=10u l=10u
@@ -57,6 +57,13 @@ xsbn rn g_samp_e vcm vss sg13_lv_nmos w=1.4u l=0.13u as=0.42p ad=0.42p ps=3.4u p
 xssp rp g_xfer sump vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xssn rn g_xfer sumn vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
+* summing nodes at vcm while Cs1 samples
+* The islands of Cf1 float between transfers, and the fall of g_xfer drops their common mode
+* by about 190 mV. Tying both summing nodes to vcm restores it without touching the charge
+* on Cf1, so the comparator and the outputs start each transfer near vcm.
+xtsp sump g_samp_e vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, its own injection at 5.5 moves the islands by a few mV
+xtsn sumn g_samp_e vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ matched to xtsp
+
 * reset, a T-switch on each side of Cf1 with its middle held at vcm
 xrsp sump g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrop outp g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -64,7 +71,7 @@ xrsn sumn g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 xron outn g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * comparator, ramp control, source, common mode
-xcmp sump sumn cmp cmpb ibias vdd vss zero_crossing_comparator
+xcmp sump sumn cmp cmpb xfer ibias vdd vss zero_crossing_comparator
 xrc cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss ramp_control
 xss outp outn vcm vbn vbnc vbpc cmc cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss steered_source
 xcm outp outn cmc vcm vbn g_samp_e g_xfer g_rst vss common_mode_feedback

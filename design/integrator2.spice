@@ -6,7 +6,7 @@
 * gate, so they open at 0.0, half a tick before its top plates. A transferring pair shorts its two bottom plates together
 * instead of taking them to vcm. Its summing-node switches open on the same edge, and the
 * short's channel charge then splits equally between the sides and moves only the common mode.
-.subckt integrator2 x1p x1n vcm outp outn sump sumn cmp g_trk_a g_trk_b g_xfr_a g_xfr_b g_samp_e g_xfer g_rst ramp cto ibias vbn vbnc vbpc vdd vss
+.subckt integrator2 x1p x1n vcm outp outn sump sumn cmp g_trk_a g_trk_b g_xfr_a g_xfr_b g_samp_e g_xfer g_rst xfer ramp cto ibias vbn vbnc vbpc vdd vss
 
 * pair a, two 125 fF units a side, top plates on the summing side
 xcsap0 apr apl cap_cmim w=9.1u l=9.1u
@@ -45,6 +45,10 @@ xcf2n1 sumn outn cap_cmim w=9.1u l=9.1u
 xcf2n2 sumn outn cap_cmim w=9.1u l=9.1u
 xcf2n3 sumn outn cap_cmim w=9.1u l=9.1u
 
+* summing nodes at vcm while integrator 1 samples, as in integrator 1
+xtsp sump g_samp_e vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, its own injection moves the islands by a few mV
+xtsn sumn g_samp_e vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ matched to xtsp
+
 * reset, a T-switch on each side of Cf2 with its middle held at vcm
 xrsp sump g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrop outp g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -52,7 +56,7 @@ xrsn sumn g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 xron outn g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * comparator, ramp control, source, common mode
-xcmp sump sumn cmp cmpb ibias vdd vss zero_crossing_comparator
+xcmp sump sumn cmp cmpb xfer ibias vdd vss zero_crossing_comparator
 xrc cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss ramp_control
 xss outp outn vcm vbn vbnc vbpc cmc cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss steered_source
 xcm outp outn cmc vcm vbn g_samp_e g_xfer g_rst vss common_mode_feedback

@@ -1,5 +1,5 @@
 * Zero-crossing comparator of the CBSC integrators
-.subckt zero_crossing_comparator inp inn out outb ibias vdd vss
+.subckt zero_crossing_comparator inp inn out outb en ibias vdd vss
 
 * reference and tail
 xmbias ibias ibias vss vss sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u $ unit diode, 5 uA in weak inversion, L=2u keeps DIBL of the copies small
@@ -53,6 +53,12 @@ xmfeedback sum vdd tia vss sg13_lv_nmos w=0.15u l=6u as=0.045p ad=0.045p ps=0.9u
 * decision stage and outputs
 xmdecide decide tia vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ another copy of xmmirror, so it trips where tia crosses the mirror voltage
 xmdecide_sink decide bias_n vss vss sg13_lv_nmos w=3.72u l=4u as=1.116p ad=1.116p ps=8.04u pd=8.04u $ same as xmtia_sink
+* While the stage is idle (en low) decide is held at vdd and out at vss. Between transfers
+* the summing nodes sit at equal levels, so an enabled comparator would rest at its
+* threshold with its output wandering through mid-rail, drawing crowbar current in the
+* ramp control and stalling the simulator. The preamplifier and the transimpedance stage
+* stay biased, so the output is live one tick after en rises, before the ramp starts.
+xmhold decide en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ outruns the 5 uA sink
 xmout_n out decide vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ drives 10 fF of ramp-control gates
 xmout_p out decide vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u $ twice the NMOS for equal edges
 xmoutb_n outb out vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ complement, one inverter later
