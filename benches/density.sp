@@ -1,16 +1,19 @@
 * Arkramp density bench: whole modulator, DC input, 16 settling samples and 128 counted
 
-* RST_N rises 0.3 tick after clock edge 64. Samples are counted from the first STROBE, and
-* BIT is read half a tick after each STROBE rises, in the middle of the pulse.
+* RST_N rises 0.3 tick after the first clock edge past 1 us, the start-up time of the bias.
+* The controller then spends one sample resetting the integrators, and samples are counted
+* from the first STROBE. BIT is read half a tick after each STROBE rises, in the middle of
+* the pulse.
 .include design/arkramp.spice
 .include design/phase_controller_cosim.spice
 
 .param tick = {1/(32*fs_mhz*1e6)}
 .param edge = 100p
-.param release = {64.3*tick}
+.param edges = {ceil(1u/tick)}
+.param release = {(edges+0.3)*tick}
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = {0.5*input_fs}
-.param tstop = {(66+144*32+4)*tick}
+.param tstop = {(edges+34+144*32+4)*tick}
 .csparam tick = {tick}
 .csparam tstop = {tstop}
 .csparam half = {vdd/2}

@@ -11,8 +11,8 @@ module phase_controller_tb;
   // decisions fed to dec, one a sample, both values in both orders
   localparam logic [15:0] DECISIONS = 16'b0110_1011_1001_0011;
 
-  // in reset, xfer, xfr_a, xfr_b, trk_a, trk_b and rst are set
-  localparam logic [OUTPUTS-1:0] RESET_OUTPUTS = 16'b0000_0010_0001_1111;
+  // every switch is open in reset
+  localparam logic [OUTPUTS-1:0] RESET_OUTPUTS = '0;
 
   logic clk   = 1'b0;
   logic rst_n = 1'b1;
@@ -38,7 +38,8 @@ module phase_controller_tb;
   endfunction
 
   // Expected outputs in half tick `position` (0 to 63) of a sample, written from the schedule
-  // as rise and fall edges in half ticks. ticks < 0 stands for reset and the synchroniser.
+  // as rise and fall edges in half ticks. ticks < 0 stands for reset and the synchroniser,
+  // and ticks 0 to 31 for the reset sample that follows the release.
   function automatic logic [OUTPUTS-1:0] expected(input int ticks, input logic falling,
                                                   input logic decision, input logic previous);
     int   sample, position;
@@ -49,14 +50,23 @@ module phase_controller_tb;
     if (ticks < 0)
       return RESET_OUTPUTS;
 
-    sample   = ticks / 32;
     position = 2 * (ticks % 32) + (falling ? 1 : 0);
-    first    = sample == 0;
+
+    // reset sample: Cf reset 1.0 to 29.0, transfer gates 1.0 to 30.0, tracking 0.5 to 30.5
+    if (ticks < 32) begin
+      e_xfer  = position >= 2 && position < 60;
+      e_trk_a = position >= 1 && position < 61;
+      return {6'b0, e_xfer, 4'b0, e_xfer, e_xfer, e_trk_a, e_trk_a,
+              position >= 2 && position < 58};
+    end
+
+    sample = ticks / 32 - 1;
+    first  = sample == 0;
 
     // pair a transfers in the first sample and every other one after it
     a_transfers = sample % 2 == 0;
-    a_tracked   = first || a_transfers;
-    b_tracked   = first || !a_transfers;
+    a_tracked   = !first && a_transfers;
+    b_tracked   = !first && !a_transfers;
 
     e_samp    = position >= 2  && position < 12;
     e_samp_e  = position >= 1  && position < 11;
@@ -64,15 +74,13 @@ module phase_controller_tb;
     e_sa_clk  = position >= 15 && position < 17;
     e_strobe  = position >= 16 && position < 18;
     e_bit     = position >= 16 ? decision : previous;
-    // In the first sample the transfer switches are still closed from reset until 1.0,
-    // because the edge at 0.0 is the one that releases the reset.
-    e_xfer    = position >= 18 || (first && position < 2);
+    e_xfer    = position >= 18;
     e_ref_hi  = (position >= 17 &&  decision) || (position < 1 && !first &&  previous);
     e_ref_lo  = (position >= 17 && !decision) || (position < 1 && !first && !previous);
     e_ramp    = position >= 20 && position < 62;
     e_cto     = position >= 44 && position < 62;
-    e_xfr_a   = (position >= 18 &&  a_transfers) || (first && position < 2);
-    e_xfr_b   = (position >= 18 && !a_transfers) || (first && position < 2);
+    e_xfr_a   = position >= 18 &&  a_transfers;
+    e_xfr_b   = position >= 18 && !a_transfers;
     e_trk_a   = (position >= 19 && !a_transfers) || (position < 1 && a_tracked);
     e_trk_b   = (position >= 19 &&  a_transfers) || (position < 1 && b_tracked);
 
@@ -106,7 +114,7 @@ module phase_controller_tb;
   // clock
   always #(TICK / 2) clk = ~clk;
 
-  // Tick 0 of the first sample starts on the second rising edge after RST_N is released.
+  // The reset sample starts on the second rising edge after RST_N is released.
   always @(negedge rst_n) begin
     ticks = -1;
     release_edges = 0;
@@ -124,8 +132,8 @@ module phase_controller_tb;
       ticks++;
     end
 
-    if (ticks >= 0 && ticks % 32 == 0) begin
-      previous = ticks == 0 ? 1'b0 : decision;
+    if (ticks >= 32 && ticks % 32 == 0) begin
+      previous = ticks == 32 ? 1'b0 : decision;
       decision = DECISIONS[decision_count % 16];
       decision_count++;
     end
