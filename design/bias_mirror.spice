@@ -9,6 +9,12 @@
 xn0c ibias vbnc n0 vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xn0 n0 ibias vss vss sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
+* start-up
+* With no current in the loop vbnc rests near zero, the input cascode is off and IBIAS has
+* nowhere to go, so its pin rises and the kick lifts vbnc from vdd. Once the bias runs, ibias
+* sits 0.15 to 0.22 V below vbnc and the kick is off.
+xkick vdd ibias vbnc vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ short for the highest threshold, so it stays off at 125 C
+
 * PMOS reference, 5 uA
 xn1c pg vbnc n1 vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xn1 n1 ibias vss vss sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
