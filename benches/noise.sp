@@ -27,7 +27,7 @@ cinp inp 0 1p
 rinn in0 inn 1k
 cinn inn 0 1p
 
-* switch gates, phase 1
+* switch gates and comparator enable, phase 1
 vginp g_inp 0 {0.55+0.9*vdd}
 vginn g_inn 0 {0.55+0.9*vdd}
 vgse g_samp_e 0 {0.55+0.9*vdd}
@@ -39,14 +39,44 @@ vrl ref_lo 0 0
 vrlb ref_lo_b 0 {vdd}
 vramp ramp 0 0
 
+* The comparator stays held in both phases. Enabled, with its inputs exactly balanced by the
+* reset switches, its output would rest anywhere between the rails and the ramp control
+* with it. Its input pair is biased either way, so Cs1 sees the same load.
+ven en 0 0
+
+* Nodes that only hold charge in one phase or the other: the outputs while Cs1 samples, and
+* the fine-sink gate of the common-mode feedback in both. Each gets a DC path so that the
+* operating point does not rest on leakage.
+rholdp x1p vcm 10meg
+rholdn x1n vcm 10meg
+rcmc xint1.cmc r1 10meg
+
 * levels for the second phase
 .csparam gate_on = {0.55+0.9*vdd}
 .csparam logic_on = {vdd}
 
-xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst ramp ref_hi ref_hi_b ref_lo ref_lo_b ramp ramp c1 r1 vbnc vbpc vdd 0 integrator1
+xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 g_inp g_inn g_samp_e g_xfer g_rst en ref_hi ref_hi_b ref_lo ref_lo_b ramp ramp c1 r1 vbnc vbpc vdd 0 integrator1
 
 .control
+* phase 1 operating point, then its noise
+op
+let phase1_lp_v = v(xint1.lp)
+let phase1_ln_v = v(xint1.ln)
+let phase1_rp_v = v(xint1.rp)
+let phase1_rn_v = v(xint1.rn)
+let phase1_sump_v = v(s1p)
+let phase1_sumn_v = v(s1n)
+let phase1_outp_v = v(x1p)
+let phase1_cmc_v = v(xint1.cmc)
+let phase1_input_vgs_v = v(g_inp) - v(xint1.lp)
+let phase1_bottom_vgs_v = v(g_samp_e) - v(xint1.rp)
+foreach name phase1_lp_v phase1_ln_v phase1_rp_v phase1_rn_v phase1_sump_v phase1_sumn_v phase1_outp_v phase1_cmc_v phase1_input_vgs_v phase1_bottom_vgs_v
+  let value = $name
+  echo "$name = $&value"
+end
 noise v(xint1.lp,xint1.rp) vin dec 10 1k 1t
+
+* phase 2
 alter vginp dc=0
 alter vginn dc=0
 alter vgse dc=0
@@ -54,7 +84,24 @@ alter vgx dc=$&gate_on
 alter vgr dc=$&gate_on
 alter vrhb dc=0
 alter vrh dc=$&logic_on
+op
+let phase2_lp_v = v(xint1.lp)
+let phase2_ln_v = v(xint1.ln)
+let phase2_rp_v = v(xint1.rp)
+let phase2_rn_v = v(xint1.rn)
+let phase2_sump_v = v(s1p)
+let phase2_sumn_v = v(s1n)
+let phase2_outp_v = v(x1p)
+let phase2_cmc_v = v(xint1.cmc)
+let phase2_reference_vsg_v = v(vrefp) - v(ref_hi_b)
+let phase2_summing_vgs_v = v(g_xfer) - v(xint1.rp)
+let phase2_reset_vgs_v = v(g_rst) - v(s1p)
+foreach name phase2_lp_v phase2_ln_v phase2_rp_v phase2_rn_v phase2_sump_v phase2_sumn_v phase2_outp_v phase2_cmc_v phase2_reference_vsg_v phase2_summing_vgs_v phase2_reset_vgs_v
+  let value = $name
+  echo "$name = $&value"
+end
 noise v(xint1.lp,xint1.rp) vin dec 10 1k 1t
+
 * the first analysis left noise1 and noise2, the second noise3 and noise4
 let sampling = noise2.onoise_total
 let transfer = noise4.onoise_total

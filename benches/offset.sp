@@ -1,8 +1,9 @@
 * Arkramp offset bench: integrator 1's comparator, slow crossings both ways
 
-* Every switch of the stage is open and the source dumps, so the summing nodes can be driven
-* through their ports. The differential input sweeps -25 to +25 mV and back, 10 uV/ns, slow
-* enough that the comparator delay moves each trip point by well under 0.1 mV.
+* The stage is frozen as at tick 9, before the ramp starts: the comparator is enabled, Cs1 sits
+* between the references and the summing nodes, and the source dumps. The summing nodes are
+* driven through their ports. The differential input sweeps -25 to +25 mV and back, 10 uV/ns,
+* slow enough that the comparator delay moves each trip point by well under 0.1 mV.
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param sweep = 5u
 .csparam sweep = {sweep}
@@ -36,12 +37,32 @@ voff off0 0 0
 roff off0 off 50
 von on0 0 {vdd}
 ron on0 on 50
+vboost boost0 0 {0.55+0.9*vdd}
+rboost boost0 boost 50
 
-xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 off off off off off on off on off on off off c1 r1 vbnc vbpc vdd 0 integrator1
+* The outputs and the fine-sink gate only hold charge while the stage transfers, so each gets
+* a DC path for the operating point.
+rholdp x1p vcm 10meg
+rholdn x1n vcm 10meg
+rcmc xint1.cmc r1 10meg
+
+xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 off off off boost off on on off off on off off c1 r1 vbnc vbpc vdd 0 integrator1
 
 .tran 2n {100n+2*sweep}
 
 .control
+op
+let op_sump_v = v(s1p)
+let op_sumn_v = v(s1n)
+let op_lp_v = v(xint1.lp)
+let op_rp_v = v(xint1.rp)
+let op_outp_v = v(x1p)
+let op_cmc_v = v(xint1.cmc)
+foreach name op_sump_v op_sumn_v op_lp_v op_rp_v op_outp_v op_cmc_v
+  let value = $name
+  echo "$name = $&value"
+end
+
 save v(s1p) v(s1n) v(cmp1)
 run
 let vd = v(s1p) - v(s1n)
