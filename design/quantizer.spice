@@ -35,6 +35,12 @@ xaun qun g_share san vss sg13_lv_nmos w=1.7u l=0.13u as=0.51p ad=0.51p ps=4u pd=
 xa1n q1n g_share san vss sg13_lv_nmos w=1.7u l=0.13u as=0.51p ad=0.51p ps=4u pd=4u
 xa2n q2n g_share san vss sg13_lv_nmos w=1.7u l=0.13u as=0.51p ad=0.51p ps=4u pd=4u
 
+* adder reset
+* sap and san keep the StrongARM's kickback after each share and would hand part of it to the
+* next, so they return to vcm while the integrators transfer, when the adder is open.
+xrap sap g_xfer vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, only 20 fF to reset in 23 ticks
+xran san g_xfer vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ matched to xrap
+
 * StrongARM; the input pair is long so that it conducts at vcm at ss_cold
 xtail t sa_clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xinp dn sap t vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -48,15 +54,24 @@ xrop op sa_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=
 xrdn dn sa_clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrdp dp sa_clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* SR latch holds the decision through the StrongARM reset; on low sets dec
-xq1p dec on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xq2p dec decb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xq1n dec on qa vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xq2n qa decb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xb1p decb op vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xb2p decb dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xb1n decb op qb vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xb2n qb dec vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+* output inverters
+* Each StrongARM output sees one inverter, whatever the latch holds. Driving the latch gates
+* directly loaded the output of the last decision more than the other, so the StrongARM
+* repeated that decision against 3 mV at its input.
+xion onb on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinn_out onb on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xiop opb op vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinp_out opb op vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* NOR latch holds the decision through the StrongARM reset; onb high sets dec
+xq1p qa opb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xq2p dec decb qa vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xq1n dec opb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xq2n dec decb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xb1p qb onb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xb2p decb dec qb vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xb1n decb onb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xb2n decb dec vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * estimated wire loads
 cwsap sap vss 5f
