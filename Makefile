@@ -9,8 +9,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # whole modulator at typical, 4 MHz, +1/2 full scale
 all: density
 
+# The deck reports every 16 samples; the loop prints those lines while the run goes on.
 density: rtl
-	signoff sim benches/long.toml density --corner tt --at fs_mhz=4 --at input_fs=0.5 -j 1
+	@rm -rf build/density
+	@signoff sim benches/long.toml density --corner tt --at fs_mhz=4 --at input_fs=0.5 -j 1 \
+	    --out build/density > build/density.log 2>&1 & \
+	pid=$$!; shown=0; \
+	while kill -0 $$pid 2>/dev/null; do \
+	    sleep 10; \
+	    lines=$$(cat build/density/spec/density/*/run.log 2>/dev/null | grep -c '^progress:'); \
+	    if [ "$$lines" -gt "$$shown" ]; then \
+	        cat build/density/spec/density/*/run.log | grep '^progress:' | tail -n +$$((shown + 1)); \
+	        shown=$$lines; \
+	    fi; \
+	done; \
+	wait $$pid; status=$$?; cat build/density.log; exit $$status
 
 # The whole-circuit runs that CI stops at their time limit: density, then power, at typical
 # and both rates. Hours, not minutes: see the design notes' timed run.

@@ -15,6 +15,7 @@
 .param u = {0.5*input_fs}
 .param tstop = {(edges+34+144*32+4)*tick}
 .csparam tick = {tick}
+.csparam edges = {edges}
 .csparam tstop = {tstop}
 .csparam half = {vdd/2}
 
@@ -63,13 +64,29 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 * impose: it halves the run. The common-mode bench keeps 1, which its ss_cold runs needed.
 set xtrtol=7
 save v(bit) v(strobe)
+* progress every 16 samples, for make; the run pauses at each mark and goes on
+let mark = 0
+let next = (edges + 34 + 16*32)*tick
+stop when time > $&next
 run
+while mark < 8
+  let mark = mark + 1
+  let done = 16*mark
+  echo "progress: sample $&done of 144"
+  delete all
+  let next = (edges + 34 + 16*(mark + 1)*32)*tick
+  if mark < 8
+    stop when time > $&next
+  end
+  resume
+end
 * a run that stopped short voids its figures
 let last = length(time) - 1
 let tend = time[last]
 if tend < 0.9999*tstop
   echo "error: the transient stopped at $&tend s, before $&tstop s"
 else
+  echo "progress: sample 144 of 144"
   let ones = 0
   let high = 0
   meas tran first when v(strobe)=$&half rise=1

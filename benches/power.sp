@@ -1,8 +1,8 @@
 * Arkramp power bench: whole modulator with the controller's gate netlist, 4 samples
 
-* RST_N is held low for two samples and rises 0.3 tick after clock edge 64. The controller
-* then spends one sample resetting the integrators, so sample 0 starts at edge 98, about
-* 0.77 us after power-up at 4 MHz. Power is the mean supply current over samples 0 to 3,
+* Two samples in reset: RST_N is held low for one and rises 0.3 tick after clock edge 32,
+* and the controller then spends one resetting the integrators, so sample 0 starts at edge
+* 66, 0.52 us after power-up at 4 MHz. Power is the mean supply current over samples 0 to 3,
 * times VDD. IBIAS is drawn from VDD too, so it is counted. The input is 0, so the bitstream
 * alternates; the power is mostly static, which makes four samples representative.
 .include design/arkramp.spice
@@ -10,10 +10,10 @@
 
 .param tick = {1/(32*fs_mhz*1e6)}
 .param edge = 100p
-.param release = {64.3*tick}
+.param release = {32.3*tick}
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = {0.5*input_fs}
-.param tstop = {(98+4*32)*tick}
+.param tstop = {(66+4*32)*tick}
 .csparam tick = {tick}
 .csparam tstop = {tstop}
 .csparam half = {vdd/2}
@@ -67,7 +67,7 @@ let tend = time[last]
 if tend < 0.9999*tstop
   echo "error: the transient stopped at $&tend s, before $&tstop s"
 else
-  let from = 98*tick
+  let from = 66*tick
   let to = tstop
   meas tran supply avg i(vdd) from=$&from to=$&to
   let power_mw = -1000*supply*2*half
