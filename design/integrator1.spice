@@ -72,9 +72,23 @@ xron outn g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 
 * comparator, ramp control, source, common mode
 xcmp sump sumn cmp cmpb xfer ibias vdd vss zero_crossing_comparator
-xrc cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss ramp_control
+xrc cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab d1 d1b vdd vss ramp_control
 xss outp outn vcm vbn vbnc vbpc cmc cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss steered_source
 xcm outp outn cmc vcm vbn g_samp_e g_xfer g_rst vss common_mode_feedback
+
+* fine overshoot cancellation
+* The coarse direction (d1, held from the ramp's start to its end) kicks the summing nodes by
+* about 1.5 mV differential the other way, which is the fine ramp's way. The comparator then
+* trips that much early in the fine ramp, and the fine current stops near the true crossing
+* despite a 2.5 to 4 ns loop delay. Because the kick stays on after the fine ramp, the
+* comparator is left decided, not resting on its threshold, until its enable falls. Only the
+* output island's charge sets x1, and the summing nodes are tied to vcm before the next
+* transfer, so the kick leaves nothing behind. The two sizes differ by 1.45 fF, and both are
+* MIM, so the kick tracks the islands' capacitors.
+xkup_p sump d1 cap_cmim w=1.5u l=1.5u $ 3.6 fF
+xkup_n sumn d1 cap_cmim w=1.15u l=1.15u $ 2.2 fF, smallest MIM
+xkdn_n sumn d1b cap_cmim w=1.5u l=1.5u $ matched to xkup_p
+xkdn_p sump d1b cap_cmim w=1.15u l=1.15u $ matched to xkup_n
 
 * decoupling of the bench-driven levels: Cs1 and the boosted-gate groups take their charge
 * here first, and the level is back before the next sampling edge

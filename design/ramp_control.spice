@@ -4,8 +4,9 @@
 * first comparator change, both branches pause on the dump, the direction is latched again at
 * the end of the pause and the fine branch runs to the next change. cto forces the pause and
 * the fall of ramp forces the dump. The fine branch also runs during the coarse ramp, in the
-* direction of d2, which follows the comparator until the pause ends.
-.subckt ramp_control cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss
+* direction of d2, which follows the comparator until the pause ends. The first direction (d1,
+* high for a coarse ramp down) is an output too, for integrator 1's overshoot cancellation.
+.subckt ramp_control cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab d1 d1b vdd vss
 
 * ramp polarity
 xrampb ramp rampb vdd vss rc_inv
