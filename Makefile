@@ -25,11 +25,10 @@ density: rtl
 	done; \
 	wait $$pid; status=$$?; cat build/density.log; exit $$status
 
-# The whole-circuit runs that CI stops at their time limit: density, then power, at typical
-# and both rates. Hours, not minutes: see the design notes' timed run.
-long: rtl gates
-	signoff sim benches/long.toml density --corner tt --out build/long/density -j 4
-	signoff sim benches/long.toml power --corner tt --out build/long/power -j 2
+# The density rows that CI does not run to the end, at every corner and rate of their rows.
+# Hours, not minutes: see the design notes' timed run.
+long: rtl
+	signoff sim benches/long.toml density --out build/long/density -j 4
 
 # what CI runs
 test: rtl gates logic-test script-test signoff

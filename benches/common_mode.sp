@@ -2,10 +2,11 @@
 
 * The supply and IBIAS ramp up from zero with RST_N low, and RST_N rises 0.3 tick after the
 * first clock edge past 1 us. The controller spends one sample resetting both integrators.
-* In tick 2 of sample 0, while the summing nodes are tied to vcm, a bench step on small
-* coupling capacitors lifts both outputs of each integrator by about 100 mV, which puts a
-* real common-mode charge on Cf1 and Cf2. The coupling capacitors are kit MIM units, so the
-* lift does not move with the capacitor corner. Samples are counted from the first STROBE.
+* At tick 9.75 of sample 0, with every capacitor of the first transfer already on the
+* integrator outputs, a bench step on small coupling capacitors lifts both outputs of each
+* integrator by 100 mV, just before the first ramp. The coupling capacitors are kit MIM units
+* like the loads, so the lift does not move with the capacitor corner. Samples are counted
+* from the first STROBE.
 .include design/arkramp.spice
 .include design/phase_controller_cosim.spice
 
@@ -17,8 +18,8 @@
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = 0
 .param tstop = {sample0+(24*32+1)*tick}
-.param kick1 = 0.74
-.param kick2 = 0.7
+.param kick1 = 1.09
+.param kick2 = 0.62
 .csparam tick = {tick}
 .csparam tstop = {tstop}
 .csparam sample0 = {sample0}
@@ -60,13 +61,13 @@ cstrobe strobe 0 2p
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 
-* common-mode disturbance, 1 ns edges at tick 2 of sample 0
-vkick1 kick1 0 pwl(0 0 {sample0+2*tick} 0 {sample0+2*tick+1n} {kick1})
-vkick2 kick2 0 pwl(0 0 {sample0+2*tick} 0 {sample0+2*tick+1n} {kick2})
-xkick1p kick1 xdut.x1p cap_cmim w=14u l=14u
-xkick1n kick1 xdut.x1n cap_cmim w=14u l=14u
-xkick2p kick2 xdut.x2p cap_cmim w=8u l=8u
-xkick2n kick2 xdut.x2n cap_cmim w=8u l=8u
+* common-mode disturbance, 100 ps edges at tick 9.75 of sample 0
+vkick1 kick1 0 pwl(0 0 {sample0+9.75*tick} 0 {sample0+9.75*tick+edge} {kick1})
+vkick2 kick2 0 pwl(0 0 {sample0+9.75*tick} 0 {sample0+9.75*tick+edge} {kick2})
+xkick1p kick1 xdut.x1p cap_cmim w=8u l=8u
+xkick1n kick1 xdut.x1n cap_cmim w=8u l=8u
+xkick2p kick2 xdut.x2p cap_cmim w=6u l=6u
+xkick2n kick2 xdut.x2n cap_cmim w=6u l=6u
 
 * The run starts from zero charge with the supplies off, like a power-up.
 * Steps of at most 1/8 tick: 1 ns costs 31 points in every idle tick at 1 MHz.
@@ -109,10 +110,9 @@ else
   let lowest = min(min(min(rst_peak, xfer_peak), min(xfra_peak, xfrb_peak)), min(min(trka_peak, trkb_peak), min(sampe_peak, share_peak)))
   let first_boost_fraction = (lowest - 0.55)/vdd
 
-  * common mode once the reset sample has ended and the summing nodes are back at vcm, and
-  * just before the first transfer
+  * common mode after the reset sample, and at the start of the first ramp
   let t_end_reset = sample0 + 1.9*tick
-  let t_start = sample0 + 8.75*tick
+  let t_start = sample0 + 9.95*tick
   meas tran r1 find cm1 at=$&t_end_reset
   meas tran r2 find cm2 at=$&t_end_reset
   meas tran c1b find cm1 at=$&t_start

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, each with a concrete failing case worked by hand. The plan was fixed for every finding and no requirement was eased. A second reading of the plan and the specification added case C1. This table keeps each case, the fix, and the run or test that covers it. Figures are from the schematic, and a run named here is one bench at the corner given, outside CI unless the row says CI.
+The plan was read before any design work by reviewers who had no part in it, each with a concrete failing case worked by hand. The plan was fixed for every finding and no requirement was eased. A second reading of the plan and the specification added case C1. The first transistor cut was then reviewed by running its benches from a clean clone and reading its waveforms, which added F1 to F9. This table keeps each case, the fix, and the run or test that covers it. Figures are from the schematic, and a run named here is one bench at the corner given, outside CI unless the row says CI.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - With 4 ns of comparator delay the coarse overshoot took 84 ns to take back at 0.3 uA, and the fine overshoot alone was 2.2 mV.
      - serious
      - Comparator delay of 3 ns or less, and both budget conditions held at every corner.
-     - transfer bench in CI at the corners. The comparator's own bench gives 2.5 to 3.2 ns at the fine slope and 2.5 to 4.0 ns at the coarse slope over the corners and input common modes; the logged ramp times at the corners are not read yet.
+     - transfer bench in CI at every corner, which logs both loop delays from the summing-node crossing to the dump gate: worst coarse 2.8, 3.2 and 2.7 ns, worst fine 2.9, 4.1 and 3.2 ns at tt, ss_cold and ff_hot. The fine delay misses 3 ns at ss_cold and ff_hot; the overshoot cancellation of F4 holds transfer_error there, and no coarse or fine time-out occurs.
    * - R3
      - The comparator senses the summing node through the switch resistance, so after the coarse reversal the node moves back across zero and a second crossing is taken falsely; a coarse time-out could force a fine ramp away from a crossing that never came.
      - serious
@@ -61,7 +61,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - A short-channel StrongARM pair has a high threshold at ss_cold, so it decides too slowly near vcm.
      - moderate
      - StrongARM input pair of L = 0.5 um.
-     - Not run yet as a quantizer bench at ss_cold; the density rows at ss_cold exercise it.
+     - quantizer bench (CI, every corner, project rows): +-0.2 mV at the adder decided right in 0.47 to 1.42 ns, against half a tick (3.9 ns) at 4 MHz.
    * - R11
      - The plan's cost per whole-circuit sample was not measured.
      - moderate
@@ -77,3 +77,48 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - serious
      - The sndr bench is to take integrator 1's error against step size, direction and starting x1 from block runs at the same corner and rate, not a single gain and overshoot.
      - Not built yet. The transfer bench already prints the error of each of its 16 steps (step_k_error_mv); the sndr bench that would use it is on the pending list with this rule.
+   * - F1
+     - At ss_cold the bias rested near zero current for about 650 ns after power-up, so the comparators were dead and the first transfers ramped the wrong way (transfer_error 220.7 mV).
+     - serious
+     - A kick device from vdd into vbnc, gated by the IBIAS pin, that is off once the bias runs. Benches that start from power-up count nothing before 1 us.
+     - startup row (CI, every corner, both rates): every bias current, read at its load, within 2% in 257 to 386 ns; the kick carries 0.5 fA to 8 pA once running; the IBIAS pin peaks at 0.48 to 0.97 V (project row, at most 1.65 V). The transfer bench counts from 1.01 us.
+   * - F2
+     - The whole circuit cost 20 to 30 s of CPU a sample, so the density runs could not fit CI.
+     - serious
+     - Tolerances per bench, the discontinuity of F3 and fewer edges, against a budget of 6 s a sample.
+     - Not met: 31 s a sample at tt with the signoff tolerances. Every looser set tried stops most long runs (design notes, timed run, with three recorded attempts). CI does not judge the density rows, which stay pending.
+   * - F3
+     - The whole circuit stopped with 'timestep too small at vcm' while both comparators idled at their threshold.
+     - serious
+     - The comparators' outputs are held while their stage is idle (an enable on the transfer phase), so they no longer rest at mid-rail.
+     - The one-minute reproduction (tt, reltol 1e-3) runs past its stop. The stops that remain come from one diverged Newton iteration that leaves every later attempt at nan (design notes, simulation); the ss_cold density run still stopped at sample 89, outside CI.
+   * - F4
+     - At ss_cold the fine overshoot followed the ramp direction and reached 3.9 mV.
+     - serious
+     - The first direction kicks integrator 1's summing nodes by about 1.5 mV toward the fine crossing through MIM capacitors, so the comparator trips early by the overshoot. The fine current stays 0.3 uA.
+     - transfer_error (CI, every corner), with the coarse and fine time-outs held at zero as project rows and both loop delays printed. The fine-loop delay is 4.1 ns at ss_cold, over the plan's 3 ns; the cancellation, not the delay, holds the row.
+   * - F5
+     - The 40-sample power run with the gate-level controller would take about four hours.
+     - moderate
+     - Two samples in reset, then four counted at input 0, with the gate netlist on transistors.
+     - power_4mhz and power_1mhz (CI, tt).
+   * - F6
+     - No row showed the stability of the comparators' transimpedance loops.
+     - moderate
+     - A bench that measures each loop by double injection on a device-for-device copy of the comparator, checked against the design's own comparator.
+     - comparator_loop_stability (CI, every corner, both rates): worst 54 degrees at ss_cold.
+   * - F7
+     - The common-mode bench did not start from the disturbance it meant to apply, and the boosted reset, transfer and tracking groups were never off before they first turned on.
+     - moderate
+     - RST_N opens every switch, and the controller spends one sample resetting the integrators after its release. The bench ramps the supply with RST_N low and lifts both outputs of each integrator by 100 mV through MIM coupling capacitors just before the first ramp.
+     - The controller's self-checking bench checks the reset sample tick by tick (CI). The common-mode bench prints the common mode after the reset sample and at the first ramp, and the lowest boost in each group's first on phase, with project rows.
+   * - F8
+     - The fall of the boosted transfer gate dropped both integrators' islands by about 190 mV in common mode, so the comparators idled far below vcm.
+     - serious
+     - The summing nodes are tied to vcm while integrator 1 samples. The comparators are held while idle (F3).
+     - The common-mode bench prints both integrators' summing-node and output common mode in hold and at each ramp start, with a project row on the summing-node common mode at each ramp. With the real disturbance of F7 the common-mode feedback corrects only about a fifteenth of the error a sample, with or without the tie, so common_mode_integrator1 and 2 are missed (pending); a stronger common-mode feedback is open.
+   * - F9
+     - The offset and noise benches reached their operating points only through ngspice's transient fallback.
+     - moderate
+     - Every node of each frozen phase has a DC path through the circuit's own switches or a 10 MOhm bench resistor, and the benches print the node voltages that the estimate rests on.
+     - ktc_noise and comparator_offset (CI).

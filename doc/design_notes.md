@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first transistor cut: what failed, why, and what we changed. Figures are from the schematic at tt unless an entry says otherwise.
+Each entry is a failure met while building and revising the transistor cut: what failed, why, and what we changed. Figures are from the schematic at tt unless an entry says otherwise, and the runs named are single benches outside CI unless the entry says CI.
 
 ## Ramp control and steered source
 
@@ -9,6 +9,14 @@ Each entry is a failure met while building the first transistor cut: what failed
 **Pause of the wrong polarity.** x1d came out inverted, so the fine branch never restarted after the first change. The two inverters after the slow node were swapped.
 
 **Coarse source and sink 20% apart.** The NMOS sink gave 9.96 uA against 8.3 uA from the PMOS source, which moves the output common mode by far more than the common-mode feedback can take back. Two causes: drain-induced barrier lowering at L = 2 um over the 0.35 to 0.55 V drain range, and the narrow-width effect between a 1 um reference and a 4 um copy. Every source is now cascoded, with its reference built the same way, and each copy is made of fingers of the reference's own width. The halves now match within 0.2% at tt and 1.7% at ss_cold.
+
+## Bias
+
+**Bias resting at zero current.** At ss_cold the bias never started for about 650 ns after power-up: vbnc stayed near zero, so the input cascode stayed off, IBIAS had nowhere to go and its pin climbed to 5.78 V. A kick device from vdd into vbnc, gated by the IBIAS pin, now lifts vbnc and starts the mirror. Once the bias runs, the pin sits 0.15 to 0.22 V below vbnc, so the kick is off (0.45 fA at ss_cold, 8 pA at ff_hot). The startup bench reads every bias current at its load: all are within 2% in 257 to 386 ns at every corner and both rates.
+
+**First kick leaked.** The first kick, a diode from the IBIAS pin into vbnc, rested at Vgs = 0 once running and leaked 0.76 nA at ff_hot. Its drain now sits on vdd.
+
+**The old mirror passed the settle time.** With no kick the ss_cold settle time read 854 ns, under the 1 us limit, because the bench counts from power-up. Only the IBIAS pin's 5.78 V peak showed the fault, so the pin peak is a project row too.
 
 ## Zero-crossing comparator
 
@@ -22,7 +30,13 @@ Each entry is a failure met while building the first transistor cut: what failed
 
 **Pair off at ss, 0.45 V common mode.** With fixed 45 uA load sources the narrower pair never toggled, because the tail fell to about 37 uA and the load diodes turned off. The load sources now follow a 1/8 replica of the pair.
 
-**Ringing transimpedance loop.** A feedback device of L = 10 um made the loop ring (the hysteresis reading went negative). It is now L = 6 um.
+**Ringing transimpedance loop.** A feedback device of L = 10 um made the loop ring (the hysteresis reading went negative). It is now L = 6 um. The stability bench measures each loop with Middlebrook's double injection on a device-for-device copy of the comparator: the worst margin is 54 degrees, at ss_cold.
+
+**Idle comparators at their threshold.** Between transfers both summing nodes of an integrator sit at the same level, so each comparator rested at its threshold and its output wandered through mid-rail, drawing crowbar current in the ramp control. The whole circuit stopped there with 'timestep too small' (0.543 us at tt with reltol 1e-3). The comparator now has an enable: while the transfer phase is low, a small PMOS holds the decision node at vdd and the output low, and the preamplifier and transimpedance stage stay biased. The enable rises with the transfer phase, one tick before the ramp. The same run now passes that point.
+
+**Fine overshoot at -40 C.** The fine loop takes 2.8 ns at tt and 4.1 ns at ss_cold, 2.4 ns of it in the comparator, whose transimpedance node must cross its linear range at the fine slope. The overshoot followed the direction (about 2 mV at tt and ff_hot, 3.9 mV at ss_cold) and was read as transfer error. Cutting the delay below 3 ns at every corner would have needed much more comparator current. Instead the first direction d1 kicks integrator 1's summing nodes by about 1.5 mV toward the fine crossing through two pairs of MIM capacitors that differ by 1.45 fF, so the comparator trips that much early. The kick tracks the islands' capacitors because both are MIM, and it scales with vdd. It is sized for 4 MHz, so 1 MHz is over-compensated by about 0.4 mV at tt.
+
+**A kick from the fine steering left the comparator on its threshold.** The first version kicked from the fine steering gates, which fall when the fine branch dumps, so after each fine ramp the summing nodes settled exactly at the threshold and cmp sat at mid-rail for about 80 ns at ss_cold. d1 is held to the ramp's end, and while its latch is open the kick reinforces the comparator's state.
 
 ## Switches and drivers
 
@@ -35,6 +49,18 @@ Each entry is a failure met while building the first transistor cut: what failed
 **Slow recharge and slow fall.** The top plate recharged with a 2 ns time constant and g fell in 0.48 ns at ss_cold. The recharge devices and the pull-down stack were widened.
 
 **Bench drivers that were never off.** The transfer bench held its load-tracking driver high from t = 0, so its boost capacitor never charged and the load switches barely conducted; the transfer came out 50% short. Every driver in a bench now sees an off phase before it is used.
+
+## Integrators between transfers
+
+**Islands drop at the transfer edge.** When the boosted transfer gate falls, both integrators' summing nodes and outputs, which then float with only parasitic capacitance to ground, drop by 150 to 190 mV in common mode, and rise again when the gate rises one tick before the ramp. Both summing nodes are now tied to vcm while integrator 1 samples (0.5 to 5.5), which holds them within 3.6 mV of vcm in hold at tt.
+
+**Common-mode feedback too slow for a real disturbance.** With the disturbance of the common-mode bench now real (+100 mV on both outputs of each integrator at the first ramp), the output common mode at the end of the 17th to 24th transfers reads 16 to 18 mV at tt and 4 MHz, against the 10 mV row, and the error falls by only about 0.93 a sample. Without the summing-node tie it reads 15 to 20 mV at both rates and falls about as slowly, so the tie is not the cause. The first cut's 1 to 4 mV came from a start that never had the disturbance on it (design review F7). The switched-capacitor feedback trims only the fine sink, and it corrects about a fifteenth of the error a sample; meeting the row needs about twice that without the tie. We kept the tie, because the overshoot cancellation is calibrated with it and the transfer bench ran clean at every corner with it. A stronger common-mode feedback is open.
+
+## Quantizer
+
+**StrongARM repeats its last decision.** It decided against +3 mV at tt. Its outputs drove the latch gates directly, and the side the latch held saw more capacitance, so it always lost. Equal inverters now sit on both outputs ahead of a NOR latch. The quantizer bench decides +-0.2 mV at the adder in 0.47 to 1.42 ns over the corners, against half a tick (3.9 ns at 4 MHz).
+
+**Adder memory.** sap and san kept the StrongARM's kickback after each share and passed about 0.1 mV of it to the next one (+0.288 and -0.092 mV read for +-0.2 mV). They are reset to vcm while the transfer gate is on.
 
 ## Schedule
 
@@ -52,6 +78,8 @@ Each entry is a failure met while building the first transistor cut: what failed
 
 **Double clock edges through the bridge.** With a 1 ns clock edge the counter ran at twice the rate. The input bridge had an unknown band between 0.4 and 0.6 VDD, and 0 to x and x to 1 are both rising edges in Verilog. Both thresholds are now at VDD/2.
 
+**Boosted gates that were never off.** In reset the controller held the reset, transfer and tracking groups on from power-up, so their boost capacitors never charged when the supply came up with RST_N low, and the boosted reset gate reached full swing only because the bridge outputs happen to start low. RST_N now opens every switch, and after its release the controller spends one sample resetting the integrators (Cf reset from 1.0 to 29.0, transfer gates 1.0 to 30.0, tracking gates 0.5 to 30.5) before sample 0, so every group has been off before it first turns on. With the supply ramped from zero and RST_N low, the lowest boost in a group's first on phase is 0.949 VDD above vcm at tt (common-mode bench).
+
 ## Simulation
 
 **No operating point.** The whole circuit and the integrator benches stopped in the operating point (timestep too small), because a switched-capacitor circuit has floating nodes and no unique DC solution. Every transient starts from zero charge with the supplies on (uic), like a power-up, and the first sample is not counted.
@@ -59,6 +87,8 @@ Each entry is a failure met while building the first transistor cut: what failed
 **Timestep too small at node vcm.** Runs stopped at a comparator crossing with method=gear and default tolerances, and with trap, which rang at the corners of the ramps (2 of 60 offset samples and the 1 MHz power run in the first sign-off run, at reltol = 1e-4). Gear with reltol = 1e-4, abstol = 1e-11, vntol = 1e-5 and chgtol = 1e-15 has run through every bench of the sign-off runs since, with trtol = 1 in the common-mode bench (below).
 
 **Looser tolerances stop the whole circuit.** reltol = 1e-3 would take a third off a whole-circuit run, but most long runs then stopped with 'timestep too small', many within 20 samples: with gear and trap, with abstol = 1e-12 and vntol = 1e-6, with chgtol = 1e-14, with cshunt = 1e-16, with gmin = 1e-10 and with trtol = 1 or 7. The failures fall on latch and ramp-control edges, after the solver had taken its largest steps up to them. The whole circuit keeps reltol = 1e-4.
+
+**What stops a run.** 'Timestep too small ... trouble with node vcm' names vcm only because it is the first free node of every deck: after the stop, `show all` prints nan for the current of every capacitor in the circuit. The whole solution has become nan. One Newton iteration diverges at a fast, high-gain transition (a comparator's decision node leaving its rail, or the pause inverter of the ramp control) taken with a large step, and a PSP device evaluated at that iterate returns nan. ngspice then cuts the step and starts the next attempt from the last iterate, not from the last accepted point, and the OSDI devices evaluate there and return nan again, however small the step. So the stop is deterministic, but any change moves it: a rerun of the same deck stops at the same time, while a step limit, a tolerance or an unrelated device moves it or removes it. We checked that it is not the co-simulation (the controller as XSPICE gates stops the same way, and the transfer bench, which has no XSPICE device, stops too), not the Newton iteration limit (itl4 = 100 gives the same stop to the last digit), not the linear solver (KLU stops too), not gmin, and not the PSP model's induced-gate-noise node (swign = 0 in a copy of the models gives the same stop). The comparator alone, and the comparator with the ramp control, run clean through hundreds of crossings at the loosest tolerances; only the closed integrator loop stops. At the tolerances below the long runs mostly pass, but the 146-sample density run at ss_cold, 4 MHz, +1/2 full scale stopped at 23.68 us (sample 89). Looser tolerances stop most long runs (timed run, below).
 
 **Cost of the clock.** A pulse clock put two breakpoints on every edge, which cost a quarter of the whole circuit's time points. The density and common-mode benches drive CLK with a clipped sine of the same rate, with edges of about 170 ps. The power bench keeps a pulse clock: it clocks the controller's flip-flops on transistors, and with the clipped sine the solver stepped across an edge and stopped at node clk.
 
@@ -70,17 +100,25 @@ Each entry is a failure met while building the first transistor cut: what failed
 
 ## Timed run
 
-A 4-sample run of the whole circuit at tt, 4 MHz and +1/2 full scale, before the long benches were written, took 230 s of CPU for 198 ticks (2 samples in reset, then 4 samples), with 13,949 time points and 54,971 iterations: about 37 s a sample once the modulator runs, against the 13 s that the plan estimated. With the clipped-sine clock the same run took 180 s (11,549 time points), about 29 s a sample. Those runs used two threads. The circuit has 658 transistors without the controller; the controller's gate netlist adds 1084.
+The whole circuit costs about 31 s of CPU a sample at tt, 4 MHz, against a budget of 6 s. Each sample has about 2,000 accepted time points, 27% more are rejected, and each point takes 3.5 Newton iterations. 90% of the time is the evaluation of 664 PSP devices (about 3 ms an iteration). The points go to the 14 distinct controller edges of a sample, which cost 80 to 160 points each: an edge runs through the bridge, a stdcell buffer and a boost driver, six to eight logic stages one after another, and at reltol 1e-4 each stage's transition takes 10 to 15 points. The ramps and idle ticks take about 200 points.
 
-With one thread a run and eight to twelve runs at once, as in the sign-off, the costs were:
+Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice thread, with four to eight runs on the machine at once. CPU a sample is taken over the counted samples, and a run that stopped says where.
 
-| Run (tt unless named, gear, reltol 1e-4) | Ticks | Time |
-|---|---|---|
-| common_mode, 24 samples, trtol 7, 4 MHz and 1 MHz | 838 | 15.3 and 16.1 min |
-| common_mode, 24 samples, trtol 1, six corner and rate pairs, eight runs at once | 838 | 24 to 28 min |
-| the same with ten runs at once | 838 | 37 to 41 min |
-| density, 4 MHz, 146 samples, trtol 7 | 4678 | 108 and 111 min |
-| density, 1 MHz, 146 samples, trtol 7 | 4678 | 117 and 119 min |
-| power, 4 MHz, 40 samples with the controller's gates | 1346 | about 3.7 h, extrapolated from one minute of the run |
+| Run | Tolerances, step limit | Points a sample | Rejected | Iterations a point | CPU a sample | Result |
+|---|---|---|---|---|---|---|
+| first cut, tt, 5 samples | reltol 1e-4, abstol 1e-11, vntol 1e-5, chgtol 1e-15, tick/8, trtol 7 | 2,000 | 26% | 3.5 | 20 to 30 s | as the review measured it |
+| tt, 24 samples | the same | 2,001 | 27% | 3.5 | 31 s | ran through |
+| ff_hot, 146 samples | the same | 1,931 | 27% | 3.5 | 34 s | ran through, density 0.75 |
+| ss_cold, 146 samples | the same | | | | | stopped at sample 89 |
+| tt, 24 samples | the same, trtol 20 | | | | | stopped in sample 13 |
+| tt, 24 samples | reltol 1e-4, abstol 1e-10, vntol 1e-4, chgtol 1e-14 | | | | | stopped in sample 7 |
+| tt, 24 samples | reltol 3e-4, the rest tight | | | | | stopped in sample 9 |
+| tt, 24 samples | reltol 1e-3, the rest tight | | | | | stopped in sample 0 |
+| tt, 8.6 samples | reltol 1e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-14, tick/16 | 796 | 9% | 4.1 | about 11 s | ran through |
+| tt, ss_cold, ff_hot, 146 samples | the same | | | | | stopped in samples 34, 9 and 0 |
 
-CI has two hours on eight cores, 16 core-hours. Eight density runs, two power runs and six common-mode runs need about 26, so CI stops the density and power runs at 15 minutes and lists their rows as pending, and `make long` runs them in full. The density figures in the README come from such a run (`signoff sim benches/long.toml density --corner tt`).
+The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances, and the budget is missed by about five times. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes about 85 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
+
+The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted takes about 35 minutes at tt.
+
+The CI wall time of the last sign-off run is in the README.
