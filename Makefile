@@ -2,7 +2,7 @@
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all density long rtl synth gates logic-test logic-figures logic-test-gates script-test signoff test
+.PHONY: all density long crossings rtl synth gates logic-test logic-figures logic-test-gates script-test signoff test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -29,6 +29,29 @@ density: rtl
 # Hours, not minutes: see the design notes' timed run.
 long: rtl
 	signoff sim benches/long.toml density --out build/long/density -j 4
+
+# Each block's shortest bench once at each crossing corner, no mismatch samples; the
+# comparator's offset and the common-mode bench, the longest, at 4 MHz only.
+# Outside CI: about 40 minutes on 8 cores.
+CROSSINGS := ss_hv_cold ff_lv_hot ss_bcs ff_wcs
+CROSSING_BENCHES := startup quantizer stability switch_resistance hold transfer noise
+CROSSING_BENCHES_4MHZ := offset common_mode
+CROSSING_JOBS := 2
+
+crossings: rtl gates
+	@mkdir -p build/crossings
+	@pids=""; for corner in $(CROSSINGS); do \
+	    ( status=0; \
+	      signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	        -j $(CROSSING_JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	      signoff sim benches/crossings.toml $(CROSSING_BENCHES_4MHZ) --corner $$corner --at fs_mhz=4 \
+	        --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$corner-4mhz >> build/crossings/$$corner.log 2>&1 || status=1; \
+	      exit $$status ) & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CROSSINGS); do echo "== $$corner"; grep -E '^row|ERROR' build/crossings/$$corner.log; done; \
+	exit $$status
 
 # what CI runs
 test: rtl gates logic-test script-test signoff

@@ -18,8 +18,10 @@
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = 0
 .param tstop = {sample0+(24*32+1)*tick}
-.param kick1 = 1.09
-.param kick2 = 0.62
+* kick steps: 1.09 and 0.62 V gave +97.5 and +96.1 mV over the three corners and both
+* rates (1.5 and 3.9 mV short of +100 on average), so both were scaled up by that much
+.param kick1 = 1.11
+.param kick2 = 0.64
 .csparam tick = {tick}
 .csparam tstop = {tstop}
 .csparam sample0 = {sample0}

@@ -45,11 +45,12 @@ vramp ramp 0 0
 ven en 0 0
 
 * Nodes that only hold charge in one phase or the other: the outputs while Cs1 samples, and
-* the fine-sink gate of the common-mode feedback in both. Each gets a DC path so that the
+* the fine-pair gates of the common-mode feedback in both. Each gets a DC path so that the
 * operating point does not rest on leakage.
 rholdp x1p vcm 10meg
 rholdn x1n vcm 10meg
 rcmc xint1.cmc r1 10meg
+rcmcp xint1.cmcp xint1.vbp 10meg
 
 * levels for the second phase
 .csparam gate_on = {0.55+0.9*vdd}

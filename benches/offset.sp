@@ -40,11 +40,12 @@ ron on0 on 50
 vboost boost0 0 {0.55+0.9*vdd}
 rboost boost0 boost 50
 
-* The outputs and the fine-sink gate only hold charge while the stage transfers, so each gets
+* The outputs and the fine-pair gates only hold charge while the stage transfers, so each gets
 * a DC path for the operating point.
 rholdp x1p vcm 10meg
 rholdn x1n vcm 10meg
 rcmc xint1.cmc r1 10meg
+rcmcp xint1.cmcp xint1.vbp 10meg
 
 xint1 inp inn vrefp vrefn vcm x1p x1n s1p s1n cmp1 off off off boost off on on off off on off off c1 r1 vbnc vbpc vdd 0 integrator1
 

@@ -38,14 +38,14 @@ rin1p in1p0 in1p 1k
 rin1n in1n0 in1n 1k
 vsupply1 vdd vdd_cmp1 0
 xcmp1 in1p in1n cmp1 cmp1b vdd c1 vdd_cmp1 0 zero_crossing_comparator
-xrc1 cmp1 cmp1b 0 0 cu1 cub1 cd1 cdb1 ca1 cab1 fu1 fub1 fd1 fdb1 fa1 fab1 vdd 0 ramp_control
+xrc1 cmp1 cmp1b 0 0 cu1 cub1 cd1 cdb1 ca1 cab1 fu1 fub1 fd1 fdb1 fa1 fab1 dir1 dir1b vdd 0 ramp_control
 vin2p in2p0 0 pwl(0 0 {ramp} 0.54)
 vin2n in2n0 0 pwl(0 0 {ramp} 0.56)
 rin2p in2p0 in2p 1k
 rin2n in2n0 in2n 1k
 vsupply2 vdd vdd_cmp2 0
 xcmp2 in2p in2n cmp2 cmp2b vdd c2 vdd_cmp2 0 zero_crossing_comparator
-xrc2 cmp2 cmp2b 0 0 cu2 cub2 cd2 cdb2 ca2 cab2 fu2 fub2 fd2 fdb2 fa2 fab2 vdd 0 ramp_control
+xrc2 cmp2 cmp2b 0 0 cu2 cub2 cd2 cdb2 ca2 cab2 fu2 fub2 fd2 fdb2 fa2 fab2 dir2 dir2b vdd 0 ramp_control
 
 * Steering gates of both sources: every source leg into outp, every sink leg out of outn, the
 * dump idle. The fine sink's gate sits at vbn, where the common-mode feedback starts it.
@@ -57,12 +57,12 @@ rsteer_off off0 off 50
 * steered source of integrator 1
 vsource1 out1p vcm 0
 vsink1 vcm out1n 0
-xss1 out1p out1n vcm r1 vbnc vbpc r1 on off off on on off on off off on on off vdd 0 steered_source
+xss1 out1p out1n vcm r1 vbnc vbpc r1 p1 p1 on off off on on off on off off on on off vdd 0 steered_source
 
 * steered source of integrator 2
 vsource2 out2p vcm 0
 vsink2 vcm out2n 0
-xss2 out2p out2n vcm r2 vbnc vbpc r2 on off off on on off on off off on on off vdd 0 steered_source
+xss2 out2p out2n vcm r2 vbnc vbpc r2 p2 p2 on off off on on off on off off on on off vdd 0 steered_source
 
 .tran 1n {tstop}
 

@@ -28,8 +28,9 @@ xdxfrb xfr_b_d xfr_b vdd vss sg13g2_buf_1
 xdtrka trk_a_d trk_a vdd vss sg13g2_buf_1
 xdtrkb trk_b_d trk_b vdd vss sg13g2_buf_1
 xdrst rst_d rst vdd vss sg13g2_buf_1
-xdbit bit bit_o vdd vss sg13g2_buf_2
-xdstrobe strobe strobe_o vdd vss sg13g2_buf_2
+* pin drivers for 2 pF; buf_2 left STROBE 0.67 tick late at ss_cold, 4 MHz
+xdbit bit bit_o vdd vss sg13g2_buf_8
+xdstrobe strobe strobe_o vdd vss sg13g2_buf_8
 
 * boosted gates, one per phase group
 xbsp samp_d inp g_inp vdd vss input_bootstrap

@@ -73,8 +73,9 @@ xron outn g_rst vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 * comparator, ramp control, source, common mode
 xcmp sump sumn cmp cmpb xfer ibias vdd vss zero_crossing_comparator
 xrc cmp cmpb ramp cto cu cub cd cdb ca cab fu fub fd fdb fa fab d1 d1b vdd vss ramp_control
-xss outp outn vcm vbn vbnc vbpc cmc cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss steered_source
-xcm outp outn cmc vcm vbn g_samp_e g_xfer g_rst vss common_mode_feedback
+xss outp outn vcm vbn vbnc vbpc cmc vbp cmcp cu cub cd cdb ca cab fu fub fd fdb fa fab vdd vss steered_source
+xcmfn outp outn cmc vcm vbn g_samp_e g_xfer g_rst vss common_mode_feedback
+xcmfp outp outn cmcp vcm vbp g_samp_e g_xfer g_rst vss common_mode_feedback $ source half
 
 * fine overshoot cancellation
 * The coarse direction (d1, held from the ramp's start to its end) kicks the summing nodes by

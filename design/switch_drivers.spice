@@ -10,7 +10,7 @@ xinvp phib phi vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xinvn phib phi vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ half the PMOS, only turns the recharge path off
 
 * boost capacitor and its bottom plate
-xcb top bot cap_cmim w=27u l=27u $ 1.1 pF keeps g above vcm + 0.85 vdd with 60 fF at bcs
+xcb top bot cap_cmim w=30u l=30u $ 1.35 pF: ron rows hold with ss devices and bcs capacitors
 * The bottom plate is pulled down only once g has fallen and xbotin is off; otherwise
 * vcm (or the input) is shorted to vss for the length of the edge, just as the switches
 * of this and other groups sample against it.

@@ -13,7 +13,7 @@ Every block is hand-written SPICE on sg13_lv and cap_cmim, and the phase control
  VREFP,N --|--->  | ref   sum1      out1 <-- steered source <-- ramp  |  |
            |      | switch  |          (coarse, fine, dump)  control  |  |
            |      |         +--> comparator --------------------^     |  |
-           |      |         CMFB (switched capacitor, trims fine sink)|  |
+           |      |         CMFB (switched capacitor, trims fine pair)|  |
            |      +---------------------------------------------------+  |
            |      +------------------- integrator 2 ------------------+  |
            |      | Cs2a/Cs2b (alternate) -- Cf2, comparator, ramp    | <+
