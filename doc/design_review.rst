@@ -21,7 +21,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - With 4 ns of comparator delay the coarse overshoot took 84 ns to take back at 0.3 uA, and the fine overshoot alone was 2.2 mV.
      - serious
      - Comparator delay of 3 ns or less, and both budget conditions held at every corner.
-     - transfer bench in CI at every corner, which logs both loop delays from the summing-node crossing to the dump gate: worst coarse 2.8, 3.2 and 2.7 ns, worst fine 2.9, 4.1 and 3.2 ns at tt, ss_cold and ff_hot. The fine delay misses 3 ns at ss_cold and ff_hot; the overshoot cancellation of F4 holds transfer_error there, and no coarse or fine time-out occurs.
+     - transfer bench in CI at every corner, which logs both loop delays from the summing-node crossing to the dump gate: worst coarse 2.8, 3.2 and 2.7 ns, worst fine 2.9, 4.2 and 3.2 ns at tt, ss_cold and ff_hot (sign-off run of 23 December 2026). The fine delay misses 3 ns at ss_cold and ff_hot; the overshoot cancellation of F4 holds transfer_error there, and no coarse or fine time-out occurs.
    * - R3
      - The comparator senses the summing node through the switch resistance, so after the coarse reversal the node moves back across zero and a second crossing is taken falsely; a coarse time-out could force a fine ramp away from a crossing that never came.
      - serious
@@ -70,7 +70,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - R12
      - The CMFB set a fine sink that MODE does not scale.
      - minor
-     - The whole fine sink is the trim, its gate sits at the MODE-scaled reference vbn when the common mode is right, and MODE changes only in reset.
+     - The fine pair and one finger of each coarse half are the trim. Their gates sit at the MODE-scaled references vbn and vbp when the common mode is right, so the trim scales with MODE, and MODE changes only in reset.
      - common_mode rows at 1 and 4 MHz (CI).
    * - C1
      - The model takes one gain, offset and overshoot per direction, so a transfer error that grows with step size (2 mV more above 0.7 V) would add a third harmonic near 0.11 mV rms while the sndr row still read about 75 dB.
@@ -86,7 +86,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - The whole circuit cost 20 to 30 s of CPU a sample, so the density runs could not fit CI.
      - serious
      - Tolerances per bench, the discontinuity of F3 and fewer edges, against a budget of 6 s a sample.
-     - Not met: 31 s a sample at tt with the signoff tolerances. Every looser set tried stops most long runs (design notes, timed run, with three recorded attempts). CI does not judge the density rows, which stay pending.
+     - Not met: 31 s a sample at tt with the signoff tolerances, and `make test` takes 60 minutes against CI's aim of 30. Every looser set tried stops most long runs (design notes, timed run, with three recorded attempts). CI does not judge the density rows, which stay pending.
    * - F3
      - The whole circuit stopped with 'timestep too small at vcm' while both comparators idled at their threshold.
      - serious
@@ -96,12 +96,12 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - At ss_cold the fine overshoot followed the ramp direction and reached 3.9 mV.
      - serious
      - The first direction kicks integrator 1's summing nodes by about 1.5 mV toward the fine crossing through MIM capacitors, so the comparator trips early by the overshoot. The fine current stays 0.3 uA.
-     - transfer_error (CI, every corner), with the coarse and fine time-outs held at zero as project rows and both loop delays printed. The fine-loop delay is 4.1 ns at ss_cold, over the plan's 3 ns; the cancellation, not the delay, holds the row.
+     - transfer_error (CI, every corner), with the coarse and fine time-outs held at zero as project rows and both loop delays printed. The fine-loop delay is 4.2 ns at ss_cold, over the plan's 3 ns; the cancellation, not the delay, holds the row.
    * - F5
      - The 40-sample power run with the gate-level controller would take about four hours.
      - moderate
      - Two samples in reset, then four counted at input 0, with the gate netlist on transistors.
-     - power_4mhz and power_1mhz (CI, tt).
+     - power_4mhz and power_1mhz (CI, tt): 0.408 and 0.193 mW in the sign-off run of 23 December 2026, against 0.6 and 0.35.
    * - F6
      - No row showed the stability of the comparators' transimpedance loops.
      - moderate
@@ -111,12 +111,12 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - The common-mode bench did not start from the disturbance it meant to apply, and the boosted reset, transfer and tracking groups were never off before they first turned on.
      - moderate
      - RST_N opens every switch, and the controller spends one sample resetting the integrators after its release. The bench ramps the supply with RST_N low and lifts both outputs of each integrator by 100 mV through MIM coupling capacitors just before the first ramp.
-     - The controller's self-checking bench checks the reset sample tick by tick (CI). The common-mode bench prints the common mode after the reset sample and at the first ramp, and the lowest boost in each group's first on phase, with project rows.
+     - The controller's self-checking bench checks the reset sample tick by tick (CI). The common-mode bench prints the common mode after the reset sample and at the first ramp, and the lowest boost in each group's first on phase, with project rows: the start is within 3.9 mV of +100 mV and the lowest first boost 0.93 VDD at every corner and rate (CI).
    * - F8
      - The fall of the boosted transfer gate dropped both integrators' islands by about 190 mV in common mode, so the comparators idled far below vcm.
      - serious
      - The summing nodes are tied to vcm while integrator 1 samples. The comparators are held while idle (F3).
-     - The common-mode bench prints both integrators' summing-node and output common mode in hold and at each ramp start, with a project row on the summing-node common mode at each ramp. With the real disturbance of F7 the common-mode feedback corrects only about a fifteenth of the error a sample, with or without the tie, so common_mode_integrator1 and 2 are missed (pending); a stronger common-mode feedback is open.
+     - The common-mode bench prints both integrators' summing-node and output common mode in hold and at each ramp start, with a project row on the summing-node common mode at each ramp. With the real disturbance of F7 the first feedback, on the fine sink alone, corrected only about a fifteenth of the error a sample. Both coarse halves and the fine pair now carry trim (design notes, integrators between transfers), and common_mode_integrator1 and 2 are met at every corner and both rates (CI).
    * - F9
      - The offset and noise benches reached their operating points only through ngspice's transient fallback.
      - moderate

@@ -36,7 +36,39 @@ Each sample, Cs1 samples the input while integrator 2's idle Cs2 pair holds x1 f
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, taken in the sign-off run of 23 December 2026 (`make test` on a clean clone), at tt, ss_cold and ff_hot unless the row says tt. The worst value over the corners and rates is given with where it fell.
+
+| Specification row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| sndr | at least 72 dB | not built (model) | | open |
+| model_agreement | at most 4 mV | not built (model) | | open |
+| transfer_error | at most 3 mV | 0.23 mV | tt, 4 MHz (0.07 to 0.23 over the corners) | met |
+| comparator_offset | sigma at most 5 mV | 4.15 mV | tt, 4 MHz, 30 samples | met |
+| ktc_noise | at most 30 uV | 19.3 uV | ff_hot, 125 C | met |
+| density_high_4mhz, density_low_4mhz | 0.73 to 0.77, 0.23 to 0.27 | not judged in CI | signoff/pending | open |
+| density_high_1mhz, density_low_1mhz | as at 4 MHz, tt only | not judged in CI | signoff/pending | open |
+| power_4mhz | at most 0.6 mW | 0.408 mW | tt | met |
+| power_1mhz | at most 0.35 mW | 0.193 mW | tt | met |
+| common_mode_integrator1 | at most 10 mV | 1.12 mV | ss_cold, 4 MHz | met |
+| common_mode_integrator2 | at most 10 mV | 5.44 mV | ff_hot, 1 MHz | met |
+| startup | at most 1 us | 388 ns | ss_cold, 1 MHz | met |
+| comparator_loop_stability | at least 45 degrees | 54.2 degrees | ss_cold, 4 MHz | met |
+| logic_bench, logic_reset | 0 failed checks | 0, 0 | RTL | met |
+| flow_violations, setup and hold slacks | | not built (controller flow) | | open |
+
+| Project row | Limit | Worst | Where |
+|---|---|---|---|
+| hold_droop | at most 0.006 | 0.0014 | ff_hot, 1 MHz |
+| ron_summing_path, ron_input, ron_bottom, ron_adder | 2, 5, 5, 4 kOhm | 1.61, 4.44, 3.87, 3.03 kOhm | ss_cold |
+| driver_stress | at most 1.65 V | 1.37 V | ff_hot |
+| startup_ibias_peak | at most 1.65 V | 0.97 V | ss_cold |
+| quantizer_decision_errors, quantizer_decision_time | 0, at most 3.9 ns | 0, 1.42 ns | ss_cold |
+| transfer_coarse_timeouts, transfer_fine_timeouts | 0 | 0, 0 | every corner |
+| common_mode_start | within 5 mV of +100 mV | 3.9 mV | ff_hot, 1 MHz |
+| boost_first_phase | at least 0.8 VDD | 0.93 VDD | ff_hot |
+| summing_common_mode_at_ramp | at most 100 mV | 88 mV | ff_hot, 1 MHz |
+
+Every project row is met, and both planted faults (a miswired Cf1 unit, a late coarse time-out) were caught. Integrator 1's own row, transfer_error as drawn, waits for its layout. The crossings (doc/crossings.md) add four corners outside CI.
 
 ## Ports
 
@@ -61,10 +93,10 @@ RESULTS_TABLE
 | rtl/phase_controller.sv | 32-tick schedule, reset sample, Cs2 pair select, coarse and fine time-outs, decision register |
 | design/phase_controller_cosim.spice | the controller's RTL in ngspice through d_cosim and Icarus |
 | scripts/ | synthesis on sg13g2_stdcell, the gate netlist's SPICE writer, the transfer and logic figures |
-| benches/ | ngspice decks, one a figure group; benches/long.toml runs the whole-circuit benches without CI's time limits |
+| benches/ | ngspice decks, one a figure group; benches/long.toml runs the whole-circuit benches without CI's time limits, benches/crossings.toml adds the crossing corners |
 | signoff/ | the sign-off configurations, the specification's locked rows (copied unchanged) and the open items |
 | tests/ | controller benches, tests of the figure scripts, planted faults |
-| doc/ | design notes (failures met, timed runs) and the design review |
+| doc/ | design notes (failures met, timed runs), the design review and the crossings record |
 
 ## Building and testing
 
@@ -72,9 +104,10 @@ The project needs the machine's tools as installed: ngspice 45 with the kit's OS
 
     make          # whole modulator at typical, 4 MHz, +1/2 full scale: prints progress and the density
     make test     # what CI runs: controller benches, script tests, then signoff run on signoff/*.toml
-    make long     # density at every corner and rate, and power, without CI's time limits: hours
+    make long     # density at every corner and rate of its rows, without CI's time limits: hours
+    make crossings  # each block's shortest bench at four crossing corners, outside CI (doc/crossings.md)
 
-`make` takes about MAKE_TIME and reports every 16 samples. MAKE_TEST_TIME CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
+`make` takes about 85 minutes of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. `make test` took 60 minutes (3,586 s) on 8 cores in the sign-off run above, its last quarter beside four crossing runs. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
 
 ## Open items
 

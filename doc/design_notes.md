@@ -46,6 +46,8 @@ Each entry is a failure met while building and revising the transistor cut: what
 
 **Boost fraction short at ff, 125 C, 1.08 V.** With a 25 um capacitor the gate reached only vcm + 0.848 VDD, because of the low capacitor corner and the larger gate charge when hot. The capacitor is now 27 um square.
 
+**Switches short of their resistance with fast capacitors.** At ss devices with bcs capacitors (1.08 V, -40 C), one of the crossings, the boost reached only vcm + 0.888 VDD, and ron_bottom and ron_adder read 5,598 and 4,361 Ohm against 5,000 and 4,000. The boost loses about 11% to the gate load and the top plate's parasitics, and the loss grows as the MIM capacitance falls. The boost capacitor is now 30 um square (1.35 pF), which lifted the boost at ss_cold from 1.529 to 1.547 V (ron_bottom 3,871 against 4,558 Ohm). The crossings record gives the figures after the change.
+
 **Slow recharge and slow fall.** The top plate recharged with a 2 ns time constant and g fell in 0.48 ns at ss_cold. The recharge devices and the pull-down stack were widened.
 
 **Bench drivers that were never off.** The transfer bench held its load-tracking driver high from t = 0, so its boost capacitor never charged and the load switches barely conducted; the transfer came out 50% short. Every driver in a bench now sees an off phase before it is used.
@@ -54,7 +56,15 @@ Each entry is a failure met while building and revising the transistor cut: what
 
 **Islands drop at the transfer edge.** When the boosted transfer gate falls, both integrators' summing nodes and outputs, which then float with only parasitic capacitance to ground, drop by 150 to 190 mV in common mode, and rise again when the gate rises one tick before the ramp. Both summing nodes are now tied to vcm while integrator 1 samples (0.5 to 5.5), which holds them within 3.6 mV of vcm in hold at tt.
 
-**Common-mode feedback too slow for a real disturbance.** With the disturbance of the common-mode bench now real (+100 mV on both outputs of each integrator at the first ramp), the output common mode at the end of the 17th to 24th transfers reads 16 to 18 mV at tt and 4 MHz, against the 10 mV row, and the error falls by only about 0.93 a sample. Without the summing-node tie it reads 15 to 20 mV at both rates and falls about as slowly, so the tie is not the cause. The first cut's 1 to 4 mV came from a start that never had the disturbance on it (design review F7). The switched-capacitor feedback trims only the fine sink, and it corrects about a fifteenth of the error a sample; meeting the row needs about twice that without the tie. We kept the tie, because the overshoot cancellation is calibrated with it and the transfer bench ran clean at every corner with it. A stronger common-mode feedback is open.
+**Common-mode feedback too slow for a real disturbance.** With the disturbance of the common-mode bench made real (+100 mV on both outputs of each integrator at the first ramp), the output common mode at the end of the 17th to 24th transfers read 16 to 18 mV at tt and 4 MHz, against the 10 mV row; the error fell by only about 0.93 a sample. The first cut's 1 to 4 mV came from a start that never had the disturbance on it (design review F7). Three attempts, each with the common-mode bench:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | summing-node tie removed | 15 to 20 mV at both rates, falling as slowly: the tie is not the cause, and it stays |
+| 2 | a second switched-capacitor feedback, referred to vbp, drives the fine source's gate (cmcp), so both halves of the fine pair trim | 7.6 and 7.2 mV at tt, 4 MHz, but 8.4 to 14.9 mV at 1 MHz and at ff_hot: the error still fell by only about 0.91 a sample |
+| 3 | one of the four fingers of each coarse half moves onto the trim gates (cmc for the sink, cmcp for the source) | at most 1.1 mV (integrator 1) and 5.4 mV (integrator 2) at every corner and both rates |
+
+The fine pair carries too little charge to correct much: its current is 0.15 of the reference, and it runs only while it takes back the coarse overshoot. A trim finger in the coarse halves acts through the coarse ramp, which holds most of the charge, and since cmc and cmcp follow the output common mode through the sense capacitors the whole time, the correction is continuous within the ramp rather than a step a sample. The common-mode feedback's charge sets the level it settles to. The transfer error stays at 0.07 to 0.23 mV over the corners with the trim fingers.
 
 ## Quantizer
 
@@ -79,6 +89,8 @@ Each entry is a failure met while building and revising the transistor cut: what
 **Double clock edges through the bridge.** With a 1 ns clock edge the counter ran at twice the rate. The input bridge had an unknown band between 0.4 and 0.6 VDD, and 0 to x and x to 1 are both rising edges in Verilog. Both thresholds are now at VDD/2.
 
 **Boosted gates that were never off.** In reset the controller held the reset, transfer and tracking groups on from power-up, so their boost capacitors never charged when the supply came up with RST_N low, and the boosted reset gate reached full swing only because the bridge outputs happen to start low. RST_N now opens every switch, and after its release the controller spends one sample resetting the integrators (Cf reset from 1.0 to 29.0, transfer gates 1.0 to 30.0, tracking gates 0.5 to 30.5) before sample 0, so every group has been off before it first turns on. With the supply ramped from zero and RST_N low, the lowest boost in a group's first on phase is 0.949 VDD above vcm at tt (common-mode bench).
+
+**STROBE late at ss_cold.** The first STROBE came 0.67 tick after tick 8 at ss_cold, 4 MHz (0.43 tick at tt). A buf_2 drove the pin's 2 pF. BIT and STROBE now have buf_8 drivers, and the first STROBE comes 0.19 tick after tick 8 at every corner (common-mode bench).
 
 ## Simulation
 
@@ -116,9 +128,12 @@ Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice th
 | tt, 24 samples | reltol 1e-3, the rest tight | | | | | stopped in sample 0 |
 | tt, 8.6 samples | reltol 1e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-14, tick/16 | 796 | 9% | 4.1 | about 11 s | ran through |
 | tt, ss_cold, ff_hot, 146 samples | the same | | | | | stopped in samples 34, 9 and 0 |
+| tt, 24 samples, after the common-mode trim, 1.35 pF boost capacitors and buf_8 pin drivers | signoff tolerances, tick/8, trtol 7 | 2,052 | 28% | 3.5 | 54 s of ngspice analysis time, with nine runs on eight cores | ran through |
+
+The last run added 40 devices (6%) and 2.5% more points, but its time an iteration rose from about 3 to 5.4 ms: it ran beside eight other whole-circuit runs on eight cores, which most likely accounts for the rest. It was not repeated alone.
 
 The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances, and the budget is missed by about five times. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes about 85 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
 
-The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted takes about 35 minutes at tt.
+The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
-The CI wall time of the last sign-off run is in the README.
+The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) took 3,586 s, just inside the 60-minute limit and twice CI's aim of 30. Its specification rows took 2,753 s, set by the power runs (38 and 40 minutes) and the six common-mode runs (29 to 33 minutes), which ran side by side; the planted faults took 410 s. Its last quarter ran beside four crossing runs.
