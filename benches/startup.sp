@@ -48,7 +48,8 @@ xcmp2 in2p in2n cmp2 cmp2b vdd c2 vdd_cmp2 0 zero_crossing_comparator
 xrc2 cmp2 cmp2b 0 0 cu2 cub2 cd2 cdb2 ca2 cab2 fu2 fub2 fd2 fdb2 fa2 fab2 dir2 dir2b vdd 0 ramp_control
 
 * Steering gates of both sources: every source leg into outp, every sink leg out of outn, the
-* dump idle. The fine sink's gate sits at vbn, where the common-mode feedback starts it.
+* dump idle. The trim gates sit at vbn (cmc on r1, r2) and vbp (cmcp on p1, p2), where the
+* common-mode feedback starts them.
 vsteer_on on0 0 pwl(0 0 {ramp} {vdd})
 rsteer_on on0 on 50
 vsteer_off off0 0 0
