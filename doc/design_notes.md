@@ -112,7 +112,7 @@ The fine pair carries too little charge to correct much: its current is 0.15 of 
 
 ## Timed run
 
-The whole circuit costs about 31 s of CPU a sample at tt, 4 MHz, against a budget of 6 s. Each sample has about 2,000 accepted time points, 27% more are rejected, and each point takes 3.5 Newton iterations. 90% of the time is the evaluation of 664 PSP devices (about 3 ms an iteration). The points go to the 14 distinct controller edges of a sample, which cost 80 to 160 points each: an edge runs through the bridge, a stdcell buffer and a boost driver, six to eight logic stages one after another, and at reltol 1e-4 each stage's transition takes 10 to 15 points. The ramps and idle ticks take about 200 points.
+The whole circuit cost about 31 s of CPU a sample at tt, 4 MHz, against a budget of 6 s, before the common-mode trim; the present circuit took 39 s beside one other run (last rows of the table). Each sample has about 2,000 accepted time points, 27% more are rejected, and each point takes 3.5 Newton iterations. 90% of the time is the evaluation of 664 PSP devices (about 3 ms an iteration). The points go to the 14 distinct controller edges of a sample, which cost 80 to 160 points each: an edge runs through the bridge, a stdcell buffer and a boost driver, six to eight logic stages one after another, and at reltol 1e-4 each stage's transition takes 10 to 15 points. The ramps and idle ticks take about 200 points.
 
 Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice thread, with four to eight runs on the machine at once. CPU a sample is taken over the counted samples, and a run that stopped says where.
 
@@ -129,10 +129,11 @@ Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice th
 | tt, 8.6 samples | reltol 1e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-14, tick/16 | 796 | 9% | 4.1 | about 11 s | ran through |
 | tt, ss_cold, ff_hot, 146 samples | the same | | | | | stopped in samples 34, 9 and 0 |
 | tt, 24 samples, after the common-mode trim, 1.35 pF boost capacitors and buf_8 pin drivers | signoff tolerances, tick/8, trtol 7 | 2,052 | 28% | 3.5 | 54 s of ngspice analysis time, with nine runs on eight cores | ran through |
+| the same run, repeated beside one other run | the same | 2,052 | 28% | 3.5 | 39 s | ran through, the same points and iterations |
 
-The last run added 40 devices (6%) and 2.5% more points, but its time an iteration rose from about 3 to 5.4 ms: it ran beside eight other whole-circuit runs on eight cores, which most likely accounts for the rest. It was not repeated alone.
+The present circuit has 40 more devices (6%) and takes 2.5% more points a sample than the one timed at 31 s. Its time an iteration was 5.4 ms beside eight other whole-circuit runs and 4.0 ms beside one, against about 3 ms before; it was not timed alone. The budget is missed by six to seven times.
 
-The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances, and the budget is missed by about five times. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes about 85 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
+The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes about 85 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
 
 The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
