@@ -137,4 +137,4 @@ The looser sets would meet the budget, but they stop most runs, and the stops ar
 
 The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
-The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) took 3,586 s, just inside the 60-minute limit and twice CI's aim of 30. Its specification rows took 2,753 s, set by the power runs (38 and 40 minutes) and the six common-mode runs (29 to 33 minutes), which ran side by side; the planted faults took 410 s. Its last quarter ran beside four crossing runs.
+The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) took 3,586 s, just inside the 60-minute limit and twice CI's aim of 30. Its specification rows took 2,753 s, set by the power runs (38 and 40 minutes) and the six common-mode runs (29 to 33 minutes), which ran side by side; the planted faults took 410 s. Its last ten minutes ran beside four crossing runs.
