@@ -21,7 +21,7 @@ xpr pr vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * coarse source, four fingers of the reference's unit, one of them on cmcp
 * The trim finger carries the common-mode correction through the coarse ramp, which holds
-* most of a transfer's charge; the fine pair alone took back only a tenth of it a sample.
+* most of a transfer's charge; the fine pair alone took back only a tenth of the error a sample.
 xpc pcs vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=3 as=1.6p ad=1.15p ps=10.6u pd=7.2u
 xpct pcs cmcp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ trim finger
 xpcc pc vbpc pcs vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.5u

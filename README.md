@@ -107,7 +107,7 @@ The project needs the machine's tools as installed: ngspice 45 with the kit's OS
     make long     # density at every corner and rate of its rows, without CI's time limits: hours
     make crossings  # each block's shortest bench at four crossing corners, outside CI (doc/crossings.md)
 
-`make` takes about 85 minutes of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. `make test` took 60 minutes (3,586 s) on 8 cores in the sign-off run above, its last ten minutes beside four crossing runs. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
+`make` takes 75 to 95 minutes of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. `make test` took 60 minutes (3,586 s) on 8 cores in the sign-off run above, its last ten minutes beside four crossing runs. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
 
 ## Open items
 

@@ -133,7 +133,7 @@ Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice th
 
 The present circuit has 40 more devices (6%) and takes 2.5% more points a sample than the one timed at 31 s. Its time an iteration was 5.4 ms beside eight other whole-circuit runs and 4.0 ms beside one, against about 3 ms before; it was not timed alone. The budget is missed by six to seven times.
 
-The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes about 85 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
+The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes 75 to 95 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
 
 The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
