@@ -60,9 +60,10 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst_n mode bit strobe arkramp
 .tran {tick/8} {tstop} uic
 
 .control
-* trtol 7, ngspice's default, in place of the 1 that the controller's XSPICE bridges
-* impose: it halves the run. The common-mode bench keeps 1, which its ss_cold runs needed.
-set xtrtol=7
+* trtol 3 in place of the 1 that the controller's XSPICE bridges impose: 1.3 times the points
+* of ngspice's default of 7, 0.7 times those of 1. At 7 the ss_cold run stopped in its first
+* sample.
+set xtrtol=3
 save v(bit) v(strobe)
 * progress every 16 samples, for make; the run pauses at each mark and goes on
 let mark = 0
@@ -70,6 +71,11 @@ let next = (edges + 34 + 16*32)*tick
 stop when time > $&next
 run
 while mark < 8
+  * A run that stopped short must end here: resume would start it again from zero.
+  let tnow = time[length(time) - 1]
+  if tnow < next
+    break
+  end
   let mark = mark + 1
   let done = 16*mark
   echo "progress: sample $&done of 144"

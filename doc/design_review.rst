@@ -91,7 +91,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - The whole circuit stopped with 'timestep too small at vcm' while both comparators idled at their threshold.
      - serious
      - The comparators' outputs are held while their stage is idle (an enable on the transfer phase), so they no longer rest at mid-rail.
-     - The one-minute reproduction (tt, reltol 1e-3) runs past its stop. The stops that remain come from one diverged Newton iteration that leaves every later attempt at nan (design notes, simulation); the ss_cold density run still stopped at sample 89, outside CI.
+     - The one-minute reproduction (tt, reltol 1e-3) runs past its stop. The stops that remain come from one diverged Newton iteration that leaves every later attempt at nan (design notes, simulation); on the present circuit the ss_cold density run at +1/2 full scale stopped in its first sample at trtol 7 and ran through at trtol 3 (0.75), outside CI, and the density bench now sets trtol 3.
    * - F4
      - At ss_cold the fine overshoot followed the ramp direction and reached 3.9 mV.
      - serious

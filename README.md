@@ -45,8 +45,8 @@ Every figure is from the schematic, taken in the sign-off run of 23 December 202
 | transfer_error | at most 3 mV | 0.23 mV | tt, 4 MHz (0.07 to 0.23 over the corners) | met |
 | comparator_offset | sigma at most 5 mV | 4.15 mV | tt, 4 MHz, 30 samples | met |
 | ktc_noise | at most 30 uV | 19.3 uV | ff_hot, 125 C | met |
-| density_high_4mhz, density_low_4mhz | 0.73 to 0.77, 0.23 to 0.27 | not judged in CI | signoff/pending | open |
-| density_high_1mhz, density_low_1mhz | as at 4 MHz, tt only | not judged in CI | signoff/pending | open |
+| density_high_4mhz, density_low_4mhz | 0.73 to 0.77, 0.23 to 0.27 | 0.75 and 0.25 at every corner, outside CI | make long, 24 December 2026 (ss_cold at +1/2 full scale from the deck at trtol 3) | open: not judged in CI |
+| density_high_1mhz, density_low_1mhz | as at 4 MHz, tt only | 0.75 and 0.25, outside CI | make long, 24 December 2026 | open: not judged in CI |
 | power_4mhz | at most 0.6 mW | 0.408 mW | tt | met |
 | power_1mhz | at most 0.35 mW | 0.193 mW | tt | met |
 | common_mode_integrator1 | at most 10 mV | 1.12 mV | ss_cold, 4 MHz | met |
@@ -107,7 +107,7 @@ The project needs the machine's tools as installed: ngspice 45 with the kit's OS
     make long     # density at every corner and rate of its rows, without CI's time limits: hours
     make crossings  # each block's shortest bench at four crossing corners, outside CI (doc/crossings.md)
 
-`make` takes 75 to 95 minutes of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. `make test` took 60 minutes (3,586 s) on 8 cores in the sign-off run above, its last ten minutes beside four crossing runs. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
+`make` takes one and a half to two hours of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. `make test` took 60 minutes (3,586 s) on 8 cores in the sign-off run above, its last ten minutes beside four crossing runs. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
 
 ## Open items
 

@@ -100,7 +100,7 @@ The fine pair carries too little charge to correct much: its current is 0.15 of 
 
 **Looser tolerances stop the whole circuit.** reltol = 1e-3 would take a third off a whole-circuit run, but most long runs then stopped with 'timestep too small', many within 20 samples: with gear and trap, with abstol = 1e-12 and vntol = 1e-6, with chgtol = 1e-14, with cshunt = 1e-16, with gmin = 1e-10 and with trtol = 1 or 7. The failures fall on latch and ramp-control edges, after the solver had taken its largest steps up to them. The whole circuit keeps reltol = 1e-4.
 
-**What stops a run.** 'Timestep too small ... trouble with node vcm' names vcm only because it is the first free node of every deck: after the stop, `show all` prints nan for the current of every capacitor in the circuit. The whole solution has become nan. One Newton iteration diverges at a fast, high-gain transition (a comparator's decision node leaving its rail, or the pause inverter of the ramp control) taken with a large step, and a PSP device evaluated at that iterate returns nan. ngspice then cuts the step and starts the next attempt from the last iterate, not from the last accepted point, and the OSDI devices evaluate there and return nan again, however small the step. So the stop is deterministic, but any change moves it: a rerun of the same deck stops at the same time, while a step limit, a tolerance or an unrelated device moves it or removes it. We checked that it is not the co-simulation (the controller as XSPICE gates stops the same way, and the transfer bench, which has no XSPICE device, stops too), not the Newton iteration limit (itl4 = 100 gives the same stop to the last digit), not the linear solver (KLU stops too), not gmin, and not the PSP model's induced-gate-noise node (swign = 0 in a copy of the models gives the same stop). The comparator alone, and the comparator with the ramp control, run clean through hundreds of crossings at the loosest tolerances; only the closed integrator loop stops. At the tolerances below the long runs mostly pass, but the 146-sample density run at ss_cold, 4 MHz, +1/2 full scale stopped at 23.68 us (sample 89). Looser tolerances stop most long runs (timed run, below).
+**What stops a run.** 'Timestep too small ... trouble with node vcm' names vcm only because it is the first free node of every deck: after the stop, `show all` prints nan for the current of every capacitor in the circuit. The whole solution has become nan. One Newton iteration diverges at a fast, high-gain transition (a comparator's decision node leaving its rail, or the pause inverter of the ramp control) taken with a large step, and a PSP device evaluated at that iterate returns nan. ngspice then cuts the step by 8 and tries again. Its built-in devices begin that attempt from voltages predicted from their stored states, but its OSDI interface evaluates every PSP device at the solver's last iterate, so each attempt starts where the failed one ended and returns nan again, however small the step. We read this in ngspice's public source (the transient loop and the OSDI load function); the same source raises any Newton limit under 100 to 100, which is why itl4 = 100 changed nothing. So the stop is deterministic, but any change moves it: a rerun of the same deck stops at the same time, while a step limit, a tolerance or an unrelated device moves it or removes it. We checked that it is not the co-simulation (the controller as XSPICE gates stops the same way, and the transfer bench, which has no XSPICE device, stops too), not the Newton iteration limit (itl4 = 100 gives the same stop to the last digit, as it must), not the linear solver (KLU stops too), not gmin, and not the PSP model's induced-gate-noise node (swign = 0 in a copy of the models gives the same stop). The comparator alone, and the comparator with the ramp control, run clean through hundreds of crossings at the loosest tolerances; only the closed integrator loop stops. At the tolerances below the long runs mostly pass, but the 146-sample density run at ss_cold, 4 MHz, +1/2 full scale stopped at 23.68 us (sample 89), and on the present circuit the same run stopped at 1.643 us (below). Looser tolerances stop most long runs (timed run, below).
 
 **Cost of the clock.** A pulse clock put two breakpoints on every edge, which cost a quarter of the whole circuit's time points. The density and common-mode benches drive CLK with a clipped sine of the same rate, with edges of about 170 ps. The power bench keeps a pulse clock: it clocks the controller's flip-flops on transistors, and with the clipped sine the solver stepped across an edge and stopped at node clk.
 
@@ -108,7 +108,9 @@ The fine pair carries too little charge to correct much: its current is 0.15 of 
 
 **Two threads a run.** ngspice evaluated the devices on two OpenMP threads, and the second spun a whole core. With eight decks at once, as the sign-off runs them, a run that took 72 s alone had not finished after 7 minutes, and the density runs of the first sign-off run reached the 30-minute limit. The configuration sets num_threads = 1; eight decks at once then take 100 s each.
 
-**trtol cut to 1.** ngspice sets trtol to 1 in any deck with XSPICE devices, here the controller's bridges, which makes the density and common-mode runs take about twice as long as with ngspice's default of 7. With xtrtol = 7 the common-mode runs at ss_cold stopped at 1.6 and 2.6 us (timestep too small at vcm), and with trtol = 1 they ran past those points. The common-mode bench keeps trtol = 1; the density bench sets xtrtol = 7, and its 146-sample runs at tt ran through with it.
+**trtol cut to 1.** ngspice sets trtol to 1 in any deck with XSPICE devices, here the controller's bridges, which makes the density and common-mode runs take about twice as long as with ngspice's default of 7. With xtrtol = 7 the common-mode runs at ss_cold stopped at 1.6 and 2.6 us (timestep too small at vcm), and with trtol = 1 they ran past those points. The common-mode bench keeps trtol = 1. The density bench ran at xtrtol = 7 until the ss_cold run at +1/2 full scale stopped at 1.643 us on the present circuit, in its first sample, as integrator 1's pause inverter turned (x1d rose from 0.03 to 0.37 V over the last three points, at steps of 0.27 ns). The same deck ran to 3 us at trtol = 3 and at trtol = 1. Over the sample before the stop (1.25 to 1.5 us) trtol = 7, 3 and 1 took 1,944, 2,551 and 3,573 points, and the later samples took about 2,700 at 3 and 3,800 at 1. The density bench now sets xtrtol = 3.
+
+**A stopped run started again.** The density deck pauses every 16 samples to print its progress, then resumes. When the ss_cold run stopped, resume began a new transient from zero, whose controller co-simulation could not restart, and the deck printed progress that had not been made. The loop now ends when the run stopped short of its mark, and the deck reports where it stopped.
 
 ## Timed run
 
@@ -130,10 +132,11 @@ Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice th
 | tt, ss_cold, ff_hot, 146 samples | the same | | | | | stopped in samples 34, 9 and 0 |
 | tt, 24 samples, after the common-mode trim, 1.35 pF boost capacitors and buf_8 pin drivers | signoff tolerances, tick/8, trtol 7 | 2,052 | 28% | 3.5 | 54 s of ngspice analysis time, with nine runs on eight cores | ran through |
 | the same run, repeated beside one other run | the same | 2,052 | 28% | 3.5 | 39 s | ran through, the same points and iterations |
+| the same circuit, tt, 24 samples, the density bench's present trtol | signoff tolerances, tick/8, trtol 3 | 2,674 | 28% | 3.3 | 61 s with ten runs on eight cores | ran through; 1.23 times the iterations at trtol 7 |
 
 The present circuit has 40 more devices (6%) and takes 2.5% more points a sample than the one timed at 31 s. Its time an iteration was 5.4 ms beside eight other whole-circuit runs and 4.0 ms beside one, against about 3 ms before; it was not timed alone. The budget is missed by six to seven times.
 
-The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. A 146-sample density run then takes 75 to 95 minutes of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows.
+The looser sets would meet the budget, but they stop most runs, and the stops are the ones described under Simulation. So the whole-circuit benches keep the signoff tolerances. Three attempts are recorded above: looser tolerances, a larger trtol, and a smaller step limit with loose tolerances. At trtol = 3, which the ss_cold run needed (Simulation, above), a 146-sample density run takes one and a half to two hours of CPU at 4 MHz, and eight of them cannot run in CI beside the rest, so CI does not judge the density rows. A failed Newton solve can happen wherever a large step meets a fast, high-gain edge. What turns it into a stop is ngspice's OSDI interface, which restarts the step from the failed iterate (Simulation, above). Smaller steps make failed solves rarer, and no circuit change of ours has removed them.
 
 The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
