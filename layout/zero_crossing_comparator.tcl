@@ -1,0 +1,352 @@
+# Zero-crossing comparator of the CBSC integrators, drawn from the kit's generators
+
+set cell zero_crossing_comparator
+
+proc + {a b} {expr {$a + $b}}
+proc - {a b} {expr {$a - $b}}
+proc / {a b} {expr {$a / $b}}
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Place a kit device with its lower left corner at x y, give its cell a fixed
+# name, and record where its first strip, diffusion centre and gates landed.
+proc device {name type x y args} {
+    global cell dev
+    load $cell
+    box ${x}um ${y}um ${x}um ${y}um
+    set params [dict merge [sg13g2::${type}_defaults] {viagate 0 botc 0} $args]
+    magic::gencell sg13g2::$type $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1
+    set child [instance list celldef $name]
+    load $child
+    select top cell
+    lassign [box values] cx1 cy1
+    box 0 0 0 0
+    set single [expr {[dict get $params nf] == 1}]
+    findlabel [expr {$single ? "D" : "D0"}]
+    lassign [box values] sx sy
+    set pitch [expr {[dict get $params l] + 0.38}]
+    if {$single} {
+        findlabel S
+        set pitch [expr {[lindex [box values] 0] - $sx}]
+    }
+    findlabel [expr {$single || [dict get $params conn_gates] ? "G" : "G0"}]
+    set gy [lindex [box values] 1]
+    load $cell
+    cellname rename $child ${cell}_$name
+    set dx [expr {$x1 - $cx1}]
+    set dy [expr {$y1 - $cy1}]
+    set dev($name) [dict create s0 [+ $sx $dx] yc [+ $sy $dy] gy [+ $gy $dy] pitch $pitch]
+}
+
+proc field {name key} {
+    return [dict get $::dev($name) $key]
+}
+
+# strip k and gate k of a device, counted from its left end
+proc sx {name k} {
+    return [expr {[field $name s0] + $k * [field $name pitch]}]
+}
+
+proc gx {name k} {
+    return [expr {[field $name s0] + ($k + 0.5) * [field $name pitch]}]
+}
+
+proc yc {name} {return [field $name yc]}
+proc gy {name} {return [field $name gy]}
+
+# wiring: Metal1 and Metal2 run vertically, Metal3 tracks horizontally
+proc via1 {x y} {
+    rect via1 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+    rect metal1 [- $x 0.145] [- $y 0.105] [+ $x 0.145] [+ $y 0.105]
+    rect metal2 [- $x 0.1] [- $y 0.145] [+ $x 0.1] [+ $y 0.145]
+}
+
+proc via2 {x y} {
+    rect via2 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+    rect metal2 [- $x 0.1] [- $y 0.145] [+ $x 0.1] [+ $y 0.145]
+    rect metal3 [- $x 0.145] [- $y 0.1] [+ $x 0.145] [+ $y 0.1]
+}
+
+proc m1 {x1 y1 x2 y2} {rect metal1 $x1 $y1 $x2 $y2}
+
+proc m1v {x y1 y2} {rect metal1 [- $x 0.13] $y1 [+ $x 0.13] $y2}
+
+proc m2v {x y1 y2} {rect metal2 [- $x 0.1] $y1 [+ $x 0.1] $y2}
+
+# Metal3 track at y joining Metal2 drops, each given as {x y} where the drop
+# leaves the Metal2 it starts on (a riser drawn from another track ends here
+# with its own y); a bare {x} only stretches the track.
+proc track {y args} {
+    set xs {}
+    foreach point $args {
+        lassign $point x from
+        lappend xs $x
+        if {$from eq ""} continue
+        if {$from < $y} {
+            m2v $x $from [+ $y 0.145]
+        } else {
+            m2v $x [- $y 0.145] $from
+        }
+        via2 $x $y
+    }
+    rect metal3 [- [tcl::mathfunc::min {*}$xs] 0.145] [- $y 0.1] \
+        [+ [tcl::mathfunc::max {*}$xs] 0.145] [+ $y 0.1]
+}
+
+# a gate contact taken up to Metal2, optionally moved sideways on Metal1 first
+proc gate {name k {shift 0}} {
+    set x [gx $name $k]
+    set y [gy $name]
+    if {$shift != 0} {
+        m1 $x [- $y 0.08] [+ $x $shift] [+ $y 0.08]
+        set x [+ $x $shift]
+    } else {
+        m1 [- $x 0.225] [- $y 0.105] [+ $x 0.225] [+ $y 0.105]
+    }
+    via1 $x $y
+    return [list $x $y]
+}
+
+proc strip {name k} {
+    return [list [sx $name $k] [yc $name]]
+}
+
+# a strip joined on Metal1 to its own gate contact row (diode or dummy)
+proc tie {name k} {
+    set x [sx $name $k]
+    set y [gy $name]
+    if {$y > [yc $name]} {
+        m1v $x [yc $name] [+ $y 0.08]
+    } else {
+        m1v $x [- $y 0.08] [yc $name]
+    }
+}
+
+# extra Metal1 beside a short strip, for the minimum area
+proc widen {name k dx} {
+    set x [sx $name $k]
+    m1 [- $x 0.145] [- [yc $name] 0.105] [+ $x 0.145] [+ [yc $name] 0.105]
+    m1 $x [- [yc $name] 0.105] [+ $x $dx] [+ [yc $name] 0.105]
+}
+
+proc rail {y1 y2 x1 x2 tap} {
+    m1 $x1 $y1 $x2 $y2
+    set ym [/ [+ $y1 $y2] 2.0]
+    if {$tap eq "p"} {
+        rect psd [+ $x1 0.1] [- $ym 0.15] [- $x2 0.1] [+ $ym 0.15]
+        rect psc [+ $x1 0.17] [- $ym 0.08] [- $x2 0.17] [+ $ym 0.08]
+    } else {
+        rect nsd [+ $x1 0.4] [- $ym 0.15] [- $x2 0.4] [+ $ym 0.15]
+        rect nsc [+ $x1 0.47] [- $ym 0.08] [- $x2 0.47] [+ $ym 0.08]
+    }
+}
+
+proc pin {name layer x y {port 0}} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    if {$port > 0} {
+        select area label
+        port make $port
+        select clear
+    }
+}
+
+set build [file normalize [file join [file dirname [info script]] .. build layout]]
+file mkdir $build
+foreach stale [glob -nocomplain -directory $build $cell.mag ${cell}_*.mag $cell.gds] {
+    file delete $stale
+}
+cd $build
+# A fresh session opens on an empty (UNNAMED) cell, which would otherwise be written too
+if {"(UNNAMED)" in [cellname list allcells]} {
+    cellname rename (UNNAMED) $cell
+}
+load $cell
+set n sg13_lv_nmos
+set p sg13_lv_pmos
+set right 29.7
+
+# tail mirror on one gate: xmbias and ten xmtail units, then ten units and xmpbias
+device tail_low $n 1.5 1.0 w 8 l 2 nf 11 conn_gates 1 viasrc 0
+device tail_high $n 1.5 11.05 w 8 l 2 nf 11 conn_gates 1 viasrc 0 topc 0 botc 1
+
+# sinks on vss: xmndiode with both xmtail_m units, xmtia_sink with
+# xmdecide_sink, xmout_n with xmoutb_n
+device sink_bias $n 1.5 20.82 w 4 l 4 nf 3 conn_gates 1
+device sink_pair $n 15.54 21.10 w 3.72 l 4 nf 2 conn_gates 1 viasrc 0
+device inverter_n $n 25.5 20.82 w 0.6 l 0.13 nf 2 viasrc 0
+
+# Input pair as xmin_p xmin_n xmin_n xmin_p. The dummies sit on their own
+# diffusion with every terminal on vss, so LVS drops them and the pair's
+# drains carry no extra gate. Then xmsense_p with xmsense_n, xmcasd, and
+# xmm_n with xmm_p.
+device dummy_left $n 1.5 28.2 w 4 l 0.5 nf 1 topc 0 botc 1 viasrc 0 viadrn 0
+device pair $n 2.98 28.2 w 4 l 0.5 nf 4 topc 0 botc 1
+device dummy_right $n 7.1 28.2 w 4 l 0.5 nf 1 topc 0 botc 1 viasrc 0 viadrn 0
+device replica $n 9.0 28.2 w 1 l 0.5 nf 2 topc 0 botc 1
+device xmcasd $n 11.5 28.39 w 0.5 l 2 nf 1
+device stage2 $n 16.1 28.39 w 4 l 0.5 nf 2
+# The generator leaves the gate contact of this narrow device too close to the
+# source and drain Metal1, so it is moved out by 0.1 um.
+device xmfeedback $n 19.1 28.39 w 0.15 l 6 nf 1 gate_to_polycont 0.32
+
+# cascodes over the pair
+device xmcas_n $n 2.98 34.65 w 4 l 0.5 nf 2 topc 0 botc 1 conn_gates 1
+device xmcas_p $n 5.34 34.65 w 4 l 0.5 nf 2 topc 0 botc 1 conn_gates 1
+
+# PMOS row: xmpdiode with xmnfeed, xmcasp, xmsource_n with xmsource_p,
+# xmsense, xmload_n with xmload_p, xmmirror with xmmirror_out, xmtia with
+# xmdecide, xmhold, xmout_p with xmoutb_p
+device pbias $p 1.5 42.95 w 1.5 l 1 nf 2 topc 0 botc 1 conn_gates 1 viasrc 0
+device xmcasp $p 6.4 42.95 w 0.75 l 1 nf 1 topc 0 botc 1 viasrc 0
+device sources $p 9.0 42.95 w 6 l 1 nf 2 topc 0 botc 1 conn_gates 1 viasrc 0
+device xmsense $p 12.8 42.95 w 2 l 1 nf 1 topc 0 botc 1 viasrc 0
+device loads $p 15.2 42.95 w 4 l 0.5 nf 2 topc 0 botc 1 viasrc 0
+device mirror $p 18.2 42.95 w 1 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 viasrc 0
+device tia_decide $p 20.7 42.95 w 1 l 0.13 nf 2 topc 0 botc 1 viasrc 0
+device xmhold $p 23.3 42.95 w 0.3 l 0.13 nf 1 topc 0 botc 1 viasrc 0
+device inverter_p $p 25.5 42.95 w 1.2 l 0.13 nf 2 topc 0 botc 1 viasrc 0
+
+# rails, with substrate and well ties along them
+rail 0 0.6 0 $right p
+rail 19.95 20.55 0 $right p
+rail 49.9 50.5 0 $right n
+rect nwell 0 42.6 $right 50.95
+m1 [- $right 0.4] 0 $right 20.55
+
+# tail rows
+foreach k {1 3 5 7 9 11} {
+    m1v [sx tail_low $k] 0.3 [yc tail_low]
+    m1v [sx tail_high $k] [yc tail_high] 20.25
+}
+tie tail_low 0
+m1 0.2 [- [gy tail_low] 0.08] [sx tail_low 0] [+ [gy tail_low] 0.08]
+m1 0.2 [- [gy tail_high] 0.08] [sx tail_high 0] [+ [gy tail_high] 0.08]
+m1 0.2 [gy tail_low] 0.5 [gy tail_high]
+set points {}
+foreach k {2 4 6 8 10} {
+    lappend points [strip tail_low $k] [strip tail_high $k]
+}
+track 10.1 {*}$points
+track 10.6 [strip tail_high 0] {0.9 39.7}
+
+# sinks
+foreach {name k} {sink_bias 1 sink_bias 3 sink_pair 1 inverter_n 1} {
+    m1v [sx $name $k] 20.25 [yc $name]
+}
+tie sink_bias 0
+m1 [sx sink_bias 3] [- [gy sink_bias] 0.08] [sx sink_pair 0] [+ [gy sink_bias] 0.08]
+set decide_n [gate inverter_n 0 -0.7]
+set out_n [gate inverter_n 1 0.7]
+
+# input stage
+foreach name {dummy_left dummy_right} {
+    tie $name 0
+    tie $name 1
+    m1 [sx $name 0] [- [gy $name] 0.105] [sx $name 1] [+ [gy $name] 0.105]
+    set vss_$name [gate $name 0]
+}
+foreach k {0 1 2 3} {set pair_gate($k) [gate pair $k]}
+set replica_inp [gate replica 0]
+set replica_inn [gate replica 1]
+tie xmcasd 0
+m1 [sx xmcasd 0] [- [gy xmcasd] 0.08] [gx xmcasd 0] [+ [gy xmcasd] 0.08]
+set stage2_pre_n [gate stage2 0]
+set stage2_pre_p [gate stage2 1]
+widen xmfeedback 0 -0.4
+widen xmfeedback 1 0.4
+
+# xmfeedback gate straight up to the vdd rail
+via1 23.2 [gy xmfeedback]
+m2v 23.2 [gy xmfeedback] 50.2
+via1 23.2 50.2
+
+# channel between sinks and input stage, with risers to the PMOS channel
+set tail_riser [sx tail_high 4]
+track 25.7 [strip sink_bias 1] $vss_dummy_left $vss_dummy_right
+track 25.7 [strip sink_bias 2] [strip stage2 1]
+track 25.7 [strip sink_pair 2] $decide_n {28.35 40.25}
+track 26.25 [list $tail_riser [yc tail_high]] [strip pair 1] [strip pair 3] \
+    [strip replica 0] [strip xmcasd 1]
+track 26.25 [strip sink_bias 0] {0.4 40.25}
+track 26.25 [strip inverter_n 0] $out_n {28.8 41.35}
+track 26.8 $pair_gate(1) $pair_gate(2) $replica_inn {0.2}
+track 26.8 [strip sink_pair 0] [strip xmfeedback 1] {27.9 39.7}
+track 27.35 $pair_gate(0) $pair_gate(3) $replica_inp {0.2}
+track 27.35 [strip inverter_n 2] {29.25 41.9}
+
+# Two tail vias this close break the Via2 spacing, so the replica's second
+# source joins the tail riser on Metal2 instead.
+m2v [sx replica 2] 26.105 [yc replica]
+rect metal2 [sx replica 2] 26.105 $tail_riser 26.395
+
+# cascodes and the channel under them
+m1 [sx xmcas_n 2] [- [gy xmcas_n] 0.08] [sx xmcas_p 0] [+ [gy xmcas_n] 0.08]
+set cascode_gate [gate xmcas_n 0]
+track 33.2 [strip pair 2] [strip xmcas_p 0] [strip xmcas_p 2]
+track 33.75 [strip pair 0] [strip pair 4] [strip xmcas_n 0] [strip xmcas_n 2]
+track 34.25 $cascode_gate [strip xmcasd 0]
+
+# PMOS row: sources up to vdd, diodes and shared gates on Metal1
+foreach {name k} {pbias 1 xmcasp 1 sources 1 xmsense 1 loads 1 mirror 1 tia_decide 1 xmhold 1 inverter_p 1} {
+    m1v [sx $name $k] [yc $name] 50.2
+}
+widen xmhold 0 -0.4
+tie pbias 0
+tie mirror 0
+tie xmsense 0
+tie loads 0
+tie loads 2
+m1 [sx xmsense 0] [- [gy xmsense] 0.08] [gx xmsense 0] [+ [gy xmsense] 0.08]
+m1 [sx loads 0] [- [gy loads] 0.08] [gx loads 0] [+ [gy loads] 0.08]
+m1 [gx loads 1] [- [gy loads] 0.08] [sx loads 2] [+ [gy loads] 0.08]
+m1 [sx pbias 2] [- [gy pbias] 0.08] [gx xmcasp 0] [+ [gy pbias] 0.08]
+m1 [sx sources 2] [- [gy sources] 0.08] [gx xmsense 0] [+ [gy sources] 0.08]
+set sum_p [gate tia_decide 0 -0.7]
+set tia_p [gate tia_decide 1 0.7]
+set en_p [gate xmhold 0 0.45]
+set decide_p [gate inverter_p 0 -0.7]
+set out_p [gate inverter_p 1 0.7]
+
+# channel under the PMOS row
+track 39.7 [strip pbias 0] {0.9 39.7}
+track 39.7 [strip xmcasp 0] [list [sx xmcasd 0] 34.25]
+track 39.7 [strip stage2 0] [strip mirror 0]
+track 39.7 [strip tia_decide 0] $tia_p {27.9 39.7}
+track 40.25 [strip pbias 2] {0.4 40.25}
+track 40.25 [strip replica 1] [strip xmsense 0]
+track 40.25 [strip stage2 2] [strip xmfeedback 0] [strip mirror 2] $sum_p
+track 40.25 [strip tia_decide 2] [strip xmhold 0] $decide_p {28.35 40.25}
+track 40.8 [strip xmcas_n 1] [strip sources 0] [strip loads 0] $stage2_pre_n
+track 40.8 $en_p [- $right 0.2]
+track 41.35 [strip xmcas_p 1] [strip sources 2] [strip loads 2] $stage2_pre_p
+track 41.35 [strip inverter_p 0] $out_p {28.8 41.35} [- $right 0.2]
+track 41.9 [strip inverter_p 2] {29.25 41.9} [- $right 0.2]
+
+# ports and probed nets
+pin inp metal3 0.3 27.35 1
+pin inn metal3 0.3 26.8 2
+pin out metal3 [- $right 0.25] 41.35 3
+pin outb metal3 [- $right 0.25] 41.9 4
+pin en metal3 [- $right 0.25] 40.8 5
+pin ibias metal1 0.35 10.3 6
+pin vdd metal1 [/ $right 2] 50.45 7
+pin vss metal1 [/ $right 2] 0.05 8
+pin tia metal3 24.0 39.7
+pin sum metal3 18.5 40.25
+
+select top cell
+writeall force
+gds write $cell.gds
+if {![info exists assembly]} { quit -noprompt }
