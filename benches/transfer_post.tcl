@@ -5,7 +5,7 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $
 set log [figures::read_log [file join $folder run.log]]
 set netlist [file join $folder cells.spice]
 
-set ratio [expr {[figures::capacitance $netlist integrator1 xcs1p] / [figures::capacitance $netlist integrator1 xcf1p]}]
+set ratio [expr {[figures::capacitance $netlist integrator1 rp lp] / [figures::capacitance $netlist integrator1 sump outp]}]
 set count [figures::require $log transfers]
 set outputs {}
 set inputs {}

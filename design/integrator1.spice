@@ -97,11 +97,4 @@ xdvcm vcm vss cap_cmim w=36u l=36u
 xdvrp vrefp vss cap_cmim w=26u l=26u
 xdvrn vrefn vss cap_cmim w=26u l=26u
 
-* estimated wire loads
-cwsp sump vss 8f
-cwsn sumn vss 8f
-cwop outp vss 15f
-cwon outn vss 15f
-cwlp lp vss 10f
-cwln ln vss 10f
 .ends integrator1

@@ -47,8 +47,9 @@ proc figures::to_um {value} {
     return [expr {$number * 1e6}]
 }
 
-# Sum of the cap_cmim instances in subckt whose names start with prefix
-proc figures::capacitance {netlist subckt prefix} {
+# Sum of the cap_cmim instances in subckt from top (the top plate) to bottom. Instances are
+# chosen by their nets, not their names, because an extracted netlist renames its devices.
+proc figures::capacitance {netlist subckt top bottom} {
     if {![file readable $netlist]} {
         error "no netlist at $netlist"
     }
@@ -69,10 +70,13 @@ proc figures::capacitance {netlist subckt prefix} {
             set inside 0
             continue
         }
-        if {!$inside || ![string match "${prefix}*" $line]} {
+        if {!$inside || ![regexp {^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim(\s.*)?$} $line -> plus minus rest]} {
             continue
         }
-        if {![regexp {cap_cmim\s+w=(\S+)\s+l=(\S+)} $line -> w l]} {
+        if {$plus ne $top || $minus ne $bottom} {
+            continue
+        }
+        if {![regexp {\sw=(\S+)} $rest -> w] || ![regexp {\sl=(\S+)} $rest -> l]} {
             error "capacitor line not understood: $line"
         }
         set total [expr {$total + [cmim_farad [to_um $w] [to_um $l]]}]
@@ -81,7 +85,7 @@ proc figures::capacitance {netlist subckt prefix} {
         error "subcircuit $subckt not in $netlist"
     }
     if {$total <= 0.0} {
-        error "no capacitor $prefix* in $subckt"
+        error "no capacitor from $top to $bottom in $subckt"
     }
     return $total
 }

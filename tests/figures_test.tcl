@@ -60,8 +60,11 @@ check "offset of unequal pair" {[near $offset1 -1e-3] && [near $offset2 -1e-3]}
 
 # capacitor ratio from a netlist, ignoring another subcircuit's instances
 set netlist [file join $cases integrator_caps.spice]
-set measured [expr {[figures::capacitance $netlist integrator1 xcs1p] / [figures::capacitance $netlist integrator1 xcf1p]}]
+set measured [expr {[figures::capacitance $netlist integrator1 a b] / [figures::capacitance $netlist integrator1 b c]}]
 check "unit arrays give exactly 1/3" {[near $measured $ratio]}
+set extracted [file join $cases integrator_caps_extracted.spice]
+set measured [expr {[figures::capacitance $extracted integrator1 rp lp] / [figures::capacitance $extracted integrator1 sump outp]}]
+check "extracted names, sizes in either order, plates the wrong way round left out" {[near $measured $ratio]}
 check "150 fF unit" {[near [figures::cmim_farad 10 10] 151.6e-15 1e-18]}
 
 # a run log
@@ -72,9 +75,9 @@ check "log figures read" {[figures::require $log transfers] == 2 && [near [figur
 fails "garbled figure" {figures::read_log [file join $cases garbled_run.log]}
 fails "missing figure" {figures::require $log x_2}
 fails "missing log" {figures::read_log [file join $cases no_such.log]}
-fails "missing subcircuit" {figures::capacitance $netlist integrator2 xcs1p}
-fails "missing capacitors" {figures::capacitance $netlist integrator1 xcs9}
-fails "garbled capacitor" {figures::capacitance [file join $cases garbled_capacitor.spice] integrator1 xcs1p}
+fails "missing subcircuit" {figures::capacitance $netlist integrator2 a b}
+fails "missing capacitors" {figures::capacitance $netlist integrator1 a c}
+fails "garbled capacitor" {figures::capacitance [file join $cases garbled_capacitor.spice] integrator1 a b}
 fails "bad decision" {figures::transfer_error {0.1} {0.1} {0} 0.5 $ratio}
 fails "unequal lists" {figures::transfer_error {0.1 0.2} {0.1} {1} 0.5 $ratio}
 

@@ -141,3 +141,7 @@ The looser sets would meet the budget, but they stop most runs, and the stops ar
 The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
 The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) took 3,586 s, just inside the 60-minute limit and twice CI's aim of 30. Its specification rows took 2,753 s, set by the power runs (38 and 40 minutes) and the six common-mode runs (29 to 33 minutes), which ran side by side; the planted faults took 410 s. Its last ten minutes ran beside four crossing runs.
+
+## Integrator 1 drawn
+
+**First extraction broke transfer_error.** The first drawn integrator 1 passed DRC and LVS, but on its extracted netlist the transfer bench read 3.04 mV at tt, 4.57 mV at ff_hot and 7.75 mV at ss_cold (schematic: 0.07 to 0.23 mV), with 4 fine time-outs at tt and 16 of 16 at ss_cold. Both loop delays doubled at tt (coarse 2.8 to 5.3 ns, fine 2.9 to 7.0 ns). The ramp control was drawn as one 58 um row of minimum gates, so its nets carry 7 to 22 fF of wiring (x1 17 fF, ramp 22 fF) against a few fF of gate load, and the comparator's inner nodes gained 9 to 12 fF each (decide, tia, pre_n, pre_p). The kick also shrank to about a third: the array couples 0.91 fF from d1 to sumn and from d1b to sump, which cancels most of the 1.45 fF difference between the kick capacitors. Not mended yet.
