@@ -293,12 +293,16 @@ set stage2_pre_p [gate stage2 1]
 widen xmfeedback 0 -0.4
 widen xmfeedback 1 0.4
 
-# xmfeedback gate up to the vdd rail, east of the output stage's columns
-set feedback_riser 26.15
-m1 [gx xmfeedback 0] [- [gy xmfeedback] 0.08] $feedback_riser [+ [gy xmfeedback] 0.08]
-via1 $feedback_riser [gy xmfeedback]
-m2v $feedback_riser [gy xmfeedback] 50.2
-via1 $feedback_riser 50.2
+# xmfeedback gate up to the vdd rail, east of the output stage's columns and clear of the
+# tia riser below the PMOS row
+set feedback_low 26.9
+set feedback_high 26.15
+m1 [gx xmfeedback 0] [- [gy xmfeedback] 0.08] $feedback_low [+ [gy xmfeedback] 0.08]
+via1 $feedback_low [gy xmfeedback]
+m2v $feedback_low [gy xmfeedback] 39.55
+rect metal2 $feedback_high 39.35 [+ $feedback_low 0.1] 39.55
+m2v $feedback_high 39.35 50.2
+via1 $feedback_high 50.2
 
 # channel between sinks and input stage, with risers to the PMOS channel
 set tail_riser [sx tail_high 4]
@@ -340,18 +344,24 @@ m1 [sx sources 2] [- [gy sources] 0.08] [gx xmsense 0] [+ [gy sources] 0.08]
 set sum_p [gate xmtia 0 -0.7]
 set tia_p [gate xmdecide 0 -0.7]
 set en_p [gate xmhold 0 0.45]
-set decide_p [gate inverter_p 0 -0.95]
 set out_p [gate inverter_p 1 0.7]
+m1 [- [gx inverter_p 0] 0.13] [- [gy inverter_p] 0.28] [+ [gx inverter_p 0] 0.13] [+ [gy inverter_p] 0.08]
 
 # channel under the PMOS row
 track 39.7 [strip pbias 0] {0.9 39.7}
 track 39.7 [strip xmcasp 0] [list [sx xmcasd 0] 34.25]
 track 39.7 [strip stage2 0] [strip mirror 0]
-track 39.15 [strip xmtia 1] $tia_p [strip xmtia_sink 1]
+track 38.6 [strip xmtia 1] $tia_p [strip xmtia_sink 1]
 track 40.25 [strip pbias 2] {0.4 40.25}
 track 40.25 [strip replica 1] [strip xmsense 0]
 track 40.25 [strip stage2 2] [strip xmfeedback 0] [strip mirror 2] $sum_p
-track 40.25 [strip xmdecide 1] [strip xmhold 0] $decide_p [strip xmdecide_sink 1]
+track 40.25 [strip xmdecide 1] [strip xmhold 0] [strip xmdecide_sink 1]
+
+# decide to the output inverter on Metal1 from the east riser, under no output wiring
+set decide_y 39.45
+via1 [sx xmdecide_sink 1] $decide_y
+m1 [sx xmdecide_sink 1] [- $decide_y 0.08] [+ [gx inverter_n 0] 0.13] [+ $decide_y 0.08]
+m1 [- [gx inverter_n 0] 0.13] [gy inverter_n] [+ [gx inverter_n 0] 0.13] [+ $decide_y 0.08]
 track 40.8 [strip xmcas_n 1] [strip sources 0] [strip loads 0] $stage2_pre_n
 track 40.8 $en_p [- $right 0.2]
 track 41.35 [strip xmcas_p 1] [strip sources 2] [strip loads 2] $stage2_pre_p
@@ -367,7 +377,7 @@ pin en metal3 [- $right 0.25] 40.8 5
 pin ibias metal1 0.35 10.3 6
 pin vdd metal1 [/ $right 2] 50.45 7
 pin vss metal1 [/ $right 2] 0.05 8
-pin tia metal3 24.0 39.15
+pin tia metal3 24.0 38.6
 pin sum metal3 18.5 40.25
 
 select top cell
