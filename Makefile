@@ -2,9 +2,7 @@
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all density long crossings rtl synth gates logic-test logic-figures logic-test-gates script-test signoff test
-
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+.PHONY: all density long crossings rtl synth gates layout layout-picture logic-test logic-figures logic-test-gates script-test signoff test
 
 # whole modulator at typical, 4 MHz, +1/2 full scale
 all: density
@@ -54,16 +52,40 @@ crossings: rtl gates
 	exit $$status
 
 # what CI runs
-test: rtl gates logic-test script-test signoff
+test: rtl gates layout logic-test script-test signoff
 
 script-test:
 	tclsh tests/figures_test.tcl
 
-signoff: rtl gates
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+# Integrator 1's own run (three transfer runs) goes beside the modulator's, whose last
+# half hour holds only the power and common-mode runs; its output follows the modulator's.
+signoff: rtl gates layout
+	@signoff run -j 2 signoff/integrator1.toml > build/signoff_integrator1.log 2>&1 & pid=$$!; \
+	echo "== signoff run signoff/arkramp.toml"; status=0; \
+	signoff run signoff/arkramp.toml || status=1; \
+	wait $$pid || status=1; \
+	echo "== signoff run signoff/integrator1.toml"; cat build/signoff_integrator1.log; \
+	exit $$status
 
 build:
 	mkdir -p build
+
+# integrator 1 as drawn
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/integrator1.gds
+
+# Magic goes on past a Tcl error, so the target checks that the GDS was written.
+build/layout/integrator1.gds: $(wildcard layout/*.tcl) | build
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: $@ not written"; exit 1; }
+
+# The drawn cell's picture, committed with this rule (KLayout's layer colours)
+layout-picture: build/layout/integrator1.gds
+	GDS=$< OUT=doc/integrator1_layout.png klayout -zz -r scripts/layout_picture.py
 
 # phase controller
 

@@ -1,6 +1,6 @@
 * Arkramp transfer bench: integrator 1 with its real loads, 16 transfers from reset
 
-* Every sample resets Cf1 and the loads (rst from tick 3 to 8.5), samples the input, and makes
+* Every sample resets Cf1 and the loads (rst from tick 3 to 7.5), samples the input, and makes
 * one transfer against the reference that the decision picks. Steps alternate in sign and grow
 * from 0.25 to 1 V differential. Four samples after power-up repeat the first step and are not
 * counted, so the first counted transfer comes after the 1 us that the bias has to start.
@@ -8,8 +8,9 @@
 * x is read across Cf1 (outputs less summing nodes) at tick 2.9 of the next sample, once the
 * summing nodes have been tied to vcm (from tick 0.5) and before the reset, so it is the value
 * that the next stages sample. At the end of the ramp the summing nodes still carry the
-* overshoot cancellation's kick, which the tie takes back. x just before the transfer (tick
-* 8.9) is subtracted, because at ss_cold the reset leaves up to about 7 mV on Cf1.
+* overshoot cancellation's kick, which the tie takes back. x before the reference step (tick
+* 8.4) is subtracted, because at ss_cold the reset leaves up to about 7 mV on Cf1. The step
+* at 8.5 couples into the outputs through the array's wiring and belongs to the transfer.
 .include design/integrator2.spice
 
 .param tick = {1/(32*fs_mhz*1e6)}
@@ -60,7 +61,7 @@ rinn inn0 inn 1k
 cinn inn 0 1p
 
 * phases, repeating every sample
-vrst rst0 0 pulse(0 {vdd} {warmup+3*tick} {edge} {edge} {5.5*tick-edge} {period})
+vrst rst0 0 pulse(0 {vdd} {warmup+3*tick} {edge} {edge} {4.5*tick-edge} {period})
 vsamp samp0 0 pulse(0 {vdd} {warmup+1*tick} {edge} {edge} {5*tick-edge} {period})
 vsampe sampe0 0 pulse(0 {vdd} {warmup+0.5*tick} {edge} {edge} {5*tick-edge} {period})
 vxfer xfer0 0 pulse(0 {vdd} {warmup+9*tick} {edge} {edge} {23*tick-edge} {period})
@@ -129,7 +130,7 @@ let k = 0
 while k < 16
   let tk = t0 + k*32*tick
   let tx = tk + 34.9*tick
-  let ts = tk + 8.9*tick
+  let ts = tk + 8.4*tick
   let tu = tk + 5.9*tick
   let tv = tk + 20*tick
   let tc = tk + 21.9*tick
