@@ -57,10 +57,11 @@ test: rtl gates layout logic-test script-test signoff
 script-test:
 	tclsh tests/figures_test.tcl
 
-# Integrator 1's own run (three transfer runs) goes beside the modulator's, whose last
-# half hour holds only the power and common-mode runs; its output follows the modulator's.
+# Integrator 1's own run (its transfer row and two layout faults, six transfer runs) goes
+# beside the modulator's, whose last half hour holds only the power and common-mode runs.
+# Its output follows the modulator's.
 signoff: rtl gates layout
-	@signoff run -j 2 signoff/integrator1.toml > build/signoff_integrator1.log 2>&1 & pid=$$!; \
+	@signoff run -j 3 signoff/integrator1.toml > build/signoff_integrator1.log 2>&1 & pid=$$!; \
 	echo "== signoff run signoff/arkramp.toml"; status=0; \
 	signoff run signoff/arkramp.toml || status=1; \
 	wait $$pid || status=1; \

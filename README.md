@@ -2,12 +2,12 @@
 
 Arkramp is a second-order, 1-bit, discrete-time delta-sigma modulator for IHP SG13G2 with no op-amp. It converts an accelerometer's output into a bitstream at 1 MHz or 4 MHz with an OSR of 128, from 1.08 to 1.32 V and -40 to 125 C, against a 0.5 V differential reference. Both integrators are comparator-based switched-capacitor (CBSC) stages: a zero-crossing comparator picks the ramp direction, a coarse ramp runs to the first crossing, and a fine ramp runs back to the second. The loop is feed-forward with NTF (1 - z^-1)^2, k1 = 1/3, k2 = 1/2, and a StrongARM quantizer on a passive adder with weights 1 : 6 : 6.
 
-Every block is hand-written SPICE on sg13_lv and cap_cmim, and the phase controller is SystemVerilog. Nothing is drawn yet, so every figure below is from the schematic. The model, the layout of integrator 1 and the controller's flow are not built.
+Every block is hand-written SPICE on sg13_lv and cap_cmim, and the phase controller is SystemVerilog. Integrator 1 is drawn in Magic and extracted, and every bench that holds it simulates its extracted netlist; the other blocks are schematics. The model and the controller's flow are not built.
 
 ## Block diagram
 
 ```
-                  +------------------- integrator 1 ------------------+
+                  +------------ integrator 1 (drawn, extracted) ------+
  INP,INN --+--->  | Cs1 --+-- Cf1 --+---------------------------------|--+--> x1
            |      |       |         |                                 |  |
  VREFP,N --|--->  | ref   sum1      out1 <-- steered source <-- ramp  |  |
@@ -34,41 +34,53 @@ Every block is hand-written SPICE on sg13_lv and cap_cmim, and the phase control
 
 Each sample, Cs1 samples the input while integrator 2's idle Cs2 pair holds x1 from the last transfer. Both integrators then transfer at the same time: Cs1 moves to the reference that the last decision picked, the active Cs2 pair moves x1 into integrator 2, and each stage's comparator, ramp control and steered source ramp its output until the summing node crosses zero. The adder shares Cqu, Cq1 and Cq2 onto the StrongARM, which fires at tick 7.
 
+## Integrator 1 as drawn
+
+![Integrator 1](doc/integrator1_layout.png)
+
+Integrator 1 is 164.5 by 197.5 um. The capacitor array sits on top: Cs1 and Cf1 as 150 fF units in one common-centroid array with a ring of dummies, both sides drawn alike, with the Cvcm and reference decoupling capacitors beside it. The comparator (input pair interdigitated between dummies), the ramp control, the steered source (source and sink fingers side by side) and the two common-mode feedback halves sit under it. signoff/integrator1.toml signs it off alone: DRC in the kit's KLayout deck, LVS in Magic and netgen, capacitance extraction, and transfer_error on the extracted netlist at every corner.
+
+| Figure | Value | Run |
+|---|---|---|
+| integrator1.area_um2 | 32,489 um2 | signoff run signoff/integrator1.toml, 24 December 2026 |
+| integrator1.wiring_fF | WIRING fF, against 1.8 pF of Cf1 a side | the same |
+| transfer_error, extracted | 1.83 mV tt, 2.19 mV ss_cold, 2.09 mV ff_hot (limit 3 mV) | the same |
+
 ## Results
 
-Every figure is from the schematic, taken in the sign-off run of 23 December 2026 (`make test` on a clean clone), at tt, ss_cold and ff_hot unless the row says tt. The worst value over the corners and rates is given with where it fell.
+Two runs give the figures. The schematic column is the sign-off run of 23 December 2026 (`make test` on a clean clone), with integrator 1 as a schematic with estimated wire loads. The extracted column is `make signoff` in a working copy on 24 December 2026, with integrator 1 as its extracted layout in every deck that holds it; the other blocks are schematics in both. Corners are tt, ss_cold and ff_hot unless the row says tt, and the worst value over the corners and rates is given with where it fell.
 
-| Specification row | Limit | Worst | Where | Status |
+| Specification row | Limit | Schematic | Extracted integrator 1 | Where (extracted) | Status |
+|---|---|---|---|---|---|
+| sndr | at least 72 dB | not built (model) | | | open |
+| model_agreement | at most 4 mV | not built (model) | | | open |
+| transfer_error | at most 3 mV | 0.23 mV | 2.19 mV (1.83 to 2.19) | ss_cold, 4 MHz | met |
+| comparator_offset | sigma at most 5 mV | 4.15 mV | 3.57 mV | tt, 4 MHz, 30 samples | met |
+| ktc_noise | at most 30 uV | 19.3 uV | 19.0 uV | ff_hot, 125 C | met |
+| density_high_4mhz, density_low_4mhz | 0.73 to 0.77, 0.23 to 0.27 | 0.75 and 0.25 at every corner, outside CI (make long, 24 December 2026) | not run | | open: not judged in CI |
+| density_high_1mhz, density_low_1mhz | as at 4 MHz, tt only | 0.75 and 0.25, outside CI (make long, 24 December 2026) | not run | | open: not judged in CI |
+| power_4mhz | at most 0.6 mW | 0.408 mW | 0.411 mW | tt | met |
+| power_1mhz | at most 0.35 mW | 0.193 mW | 0.193 mW | tt | met |
+| common_mode_integrator1 | at most 10 mV | 1.12 mV | 10.37 mV | ff_hot, 4 MHz | open: missed on extraction |
+| common_mode_integrator2 | at most 10 mV | 5.44 mV | 4.26 mV | ff_hot, 4 MHz | met |
+| startup | at most 1 us | 388 ns | 416 ns | ss_cold, 1 MHz | met |
+| comparator_loop_stability | at least 45 degrees | 54.2 degrees | no figure: the bench's open-loop copy is the schematic | | open |
+| logic_bench, logic_reset | 0 failed checks | 0, 0 | 0, 0 | RTL | met |
+| flow_violations, setup and hold slacks | | not built (controller flow) | | | open |
+
+| Project row | Limit | Schematic | Extracted integrator 1 | Where (extracted) |
 |---|---|---|---|---|
-| sndr | at least 72 dB | not built (model) | | open |
-| model_agreement | at most 4 mV | not built (model) | | open |
-| transfer_error | at most 3 mV | 0.23 mV | tt, 4 MHz (0.07 to 0.23 over the corners) | met |
-| comparator_offset | sigma at most 5 mV | 4.15 mV | tt, 4 MHz, 30 samples | met |
-| ktc_noise | at most 30 uV | 19.3 uV | ff_hot, 125 C | met |
-| density_high_4mhz, density_low_4mhz | 0.73 to 0.77, 0.23 to 0.27 | 0.75 and 0.25 at every corner, outside CI | make long, 24 December 2026 (ss_cold at +1/2 full scale from the deck at trtol 3) | open: not judged in CI |
-| density_high_1mhz, density_low_1mhz | as at 4 MHz, tt only | 0.75 and 0.25, outside CI | make long, 24 December 2026 | open: not judged in CI |
-| power_4mhz | at most 0.6 mW | 0.408 mW | tt | met |
-| power_1mhz | at most 0.35 mW | 0.193 mW | tt | met |
-| common_mode_integrator1 | at most 10 mV | 1.12 mV | ss_cold, 4 MHz | met |
-| common_mode_integrator2 | at most 10 mV | 5.44 mV | ff_hot, 1 MHz | met |
-| startup | at most 1 us | 388 ns | ss_cold, 1 MHz | met |
-| comparator_loop_stability | at least 45 degrees | 54.2 degrees | ss_cold, 4 MHz | met |
-| logic_bench, logic_reset | 0 failed checks | 0, 0 | RTL | met |
-| flow_violations, setup and hold slacks | | not built (controller flow) | | open |
+| hold_droop | at most 0.006 | 0.0014 | 0.0010 | ff_hot, 1 MHz |
+| ron_summing_path, ron_input, ron_bottom, ron_adder | 2, 5, 5, 4 kOhm | 1.61, 4.44, 3.87, 3.03 kOhm | 1.61, 4.44, 3.87, 3.03 kOhm | ss_cold |
+| driver_stress | at most 1.65 V | 1.37 V | 1.37 V | ff_hot |
+| startup_ibias_peak | at most 1.65 V | 0.97 V | 0.97 V | ss_cold |
+| quantizer_decision_errors, quantizer_decision_time | 0, at most 3.9 ns | 0, 1.42 ns | 0, 1.42 ns | ss_cold |
+| transfer_coarse_timeouts, transfer_fine_timeouts | 0 | 0, 0 | 0, 0 | every corner |
+| common_mode_start | within 5 mV of +100 mV | 3.9 mV | 12.4 mV | ff_hot, 4 MHz (missed) |
+| boost_first_phase | at least 0.8 VDD | 0.93 VDD | 0.89 VDD | ff_hot, 1 MHz |
+| summing_common_mode_at_ramp | at most 100 mV | 88 mV | 66 mV | ff_hot, 1 MHz |
 
-| Project row | Limit | Worst | Where |
-|---|---|---|---|
-| hold_droop | at most 0.006 | 0.0014 | ff_hot, 1 MHz |
-| ron_summing_path, ron_input, ron_bottom, ron_adder | 2, 5, 5, 4 kOhm | 1.61, 4.44, 3.87, 3.03 kOhm | ss_cold |
-| driver_stress | at most 1.65 V | 1.37 V | ff_hot |
-| startup_ibias_peak | at most 1.65 V | 0.97 V | ss_cold |
-| quantizer_decision_errors, quantizer_decision_time | 0, at most 3.9 ns | 0, 1.42 ns | ss_cold |
-| transfer_coarse_timeouts, transfer_fine_timeouts | 0 | 0, 0 | every corner |
-| common_mode_start | within 5 mV of +100 mV | 3.9 mV | ff_hot, 1 MHz |
-| boost_first_phase | at least 0.8 VDD | 0.93 VDD | ff_hot |
-| summing_common_mode_at_ramp | at most 100 mV | 88 mV | ff_hot, 1 MHz |
-
-Every project row is met, and both planted faults (a miswired Cf1 unit, a late coarse time-out) were caught. Integrator 1's own row, transfer_error as drawn, waits for its layout. The crossings (doc/crossings.md) add four corners outside CI.
+On the extracted integrator 1, three rows that the schematic met are open: common_mode_integrator1 and common_mode_start, and comparator_loop_stability, whose bench cannot yet read the extracted comparator. They stand in signoff/pending with their figures, and the design notes (Integrator 1 drawn) say what is known. The transfer bench now reads each transfer's start before the reference step, so its schematic figure on the present bench is 0.07 to 0.21 mV (design notes). The crossings (doc/crossings.md) add four corners outside CI, on the schematic.
 
 ## Ports
 
@@ -90,20 +102,23 @@ Every project row is met, and both planted faults (a miswired Cf1 unit, a late c
 | Path | Contents |
 |---|---|
 | design/ | one block a file: integrator1, integrator2, zero_crossing_comparator, ramp_control, steered_source, common_mode_feedback, switch_drivers, quantizer, bias_mirror, and the top, arkramp.spice |
+| layout/ | Magic Tcl for integrator 1: the capacitor array with its switches, the comparator, the ramp control, the steered source, the common-mode feedback, and integrator1.tcl, which places and joins them |
 | rtl/phase_controller.sv | 32-tick schedule, reset sample, Cs2 pair select, coarse and fine time-outs, decision register |
 | design/phase_controller_cosim.spice | the controller's RTL in ngspice through d_cosim and Icarus |
-| scripts/ | synthesis on sg13g2_stdcell, the gate netlist's SPICE writer, the transfer and logic figures |
+| scripts/ | synthesis on sg13g2_stdcell, the gate netlist's SPICE writer, the transfer and logic figures, the layout picture (KLayout) |
 | benches/ | ngspice decks, one a figure group; benches/long.toml runs the whole-circuit benches without CI's time limits, benches/crossings.toml adds the crossing corners |
 | signoff/ | the sign-off configurations, the specification's locked rows (copied unchanged) and the open items |
 | tests/ | controller benches, tests of the figure scripts, planted faults |
-| doc/ | design notes (failures met, timed runs), the design review and the crossings record |
+| doc/ | design notes (failures met, timed runs), the design review, the crossings record and integrator 1's layout picture |
 
 ## Building and testing
 
-The project needs the machine's tools as installed: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys, tclsh, make, the IHP SG13G2 kit under PDK_ROOT (sg13g2_stdcell included), and the sign-off command `signoff`, which judges every figure. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the list in signoff/pending.
+The project needs the machine's tools as installed: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys, Magic, KLayout, netgen, tclsh, make, the IHP SG13G2 kit under PDK_ROOT (sg13g2_stdcell included), and the sign-off command `signoff`, which judges every figure and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the list in signoff/pending.
 
     make          # whole modulator at typical, 4 MHz, +1/2 full scale: prints progress and the density
-    make test     # what CI runs: controller benches, script tests, then signoff run on signoff/*.toml
+    make layout   # integrator 1 and its blocks as GDS under build/layout (Magic, seconds)
+    make layout-picture  # doc/integrator1_layout.png from that GDS (KLayout)
+    make test     # what CI runs: layout, controller benches, script tests, then signoff run on both configurations
     make long     # density at every corner and rate of its rows, without CI's time limits: hours
     make crossings  # each block's shortest bench at four crossing corners, outside CI (doc/crossings.md)
 

@@ -133,6 +133,10 @@ Every run below is the density deck at +1/2 full scale and 4 MHz, one ngspice th
 | tt, 24 samples, after the common-mode trim, 1.35 pF boost capacitors and buf_8 pin drivers | signoff tolerances, tick/8, trtol 7 | 2,052 | 28% | 3.5 | 54 s of ngspice analysis time, with nine runs on eight cores | ran through |
 | the same run, repeated beside one other run | the same | 2,052 | 28% | 3.5 | 39 s | ran through, the same points and iterations |
 | the same circuit, tt, 24 samples, the density bench's present trtol | signoff tolerances, tick/8, trtol 3 | 2,674 | 28% | 3.3 | 61 s with ten runs on eight cores | ran through; 1.23 times the iterations at trtol 7 |
+| schematic before integrator 1 was drawn (estimated wire loads), tt, 24 samples, over the whole run of 29.2 samples | signoff tolerances, tick/8, trtol 3 | 2,292 | 28% | 3.3 | 87 s, beside a sign-off run (13 runs on eight cores) | ran through; 303,820 iterations, 2,545 s |
+| the same deck with integrator 1 extracted, run beside it | the same | 2,336 | 27% | 3.2 | 103 s, the same load for all but its last 7 minutes | ran through; 302,673 iterations, 3,009 s: 18% more time for the same iterations |
+
+Integrator 1's extracted netlist adds 2,168 wiring capacitors. The solver takes about the same steps and iterations with it, and each iteration costs about 18% more (last two rows).
 
 The present circuit has 40 more devices (6%) and takes 2.5% more points a sample than the one timed at 31 s. Its time an iteration was 5.4 ms beside eight other whole-circuit runs and 4.0 ms beside one, against about 3 ms before; it was not timed alone. The budget is missed by six to seven times.
 
@@ -144,4 +148,18 @@ The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) too
 
 ## Integrator 1 drawn
 
-**First extraction broke transfer_error.** The first drawn integrator 1 passed DRC and LVS, but on its extracted netlist the transfer bench read 3.04 mV at tt, 4.57 mV at ff_hot and 7.75 mV at ss_cold (schematic: 0.07 to 0.23 mV), with 4 fine time-outs at tt and 16 of 16 at ss_cold. Both loop delays doubled at tt (coarse 2.8 to 5.3 ns, fine 2.9 to 7.0 ns). The ramp control was drawn as one 58 um row of minimum gates, so its nets carry 7 to 22 fF of wiring (x1 17 fF, ramp 22 fF) against a few fF of gate load, and the comparator's inner nodes gained 9 to 12 fF each (decide, tia, pre_n, pre_p). The kick also shrank to about a third: the array couples 0.91 fF from d1 to sumn and from d1b to sump, which cancels most of the 1.45 fF difference between the kick capacitors. Not mended yet.
+Integrator 1 is drawn by Magic Tcl scripts under layout/, one a block and one that places them (`make layout`). The capacitor array is 8 x 4 units of 150 fF in a ring of dummies: Cs1 takes the two middle columns and Cf1 the rest, with p and n in a checkerboard, so each capacitor's centroid is the array's centre. The comparator's input pair is interdigitated between dummies, and the steered source's source and sink fingers sit side by side. The estimated wire loads are gone from design/integrator1.spice: every deck that holds integrator 1 now simulates its extracted netlist.
+
+**First extraction broke transfer_error.** The first drawn integrator 1 passed DRC and LVS, but on its extracted netlist the transfer bench read 3.04 mV at tt, 4.57 mV at ff_hot and 7.75 mV at ss_cold (schematic: 0.07 to 0.23 mV), with 4 fine time-outs at tt and 16 of 16 at ss_cold. Both loop delays doubled at tt (coarse 2.8 to 5.3 ns, fine 2.9 to 7.0 ns). The ramp control was drawn as one 58 um row of minimum gates, so its nets carry 7 to 22 fF of wiring (x1 17 fF, ramp 22 fF) against a few fF of gate load, and the comparator's inner nodes gained 9 to 12 fF each (decide, tia, pre_n, pre_p). The kick also shrank: the array couples 0.91 fF from d1 to sumn and from d1b to sump, against the 1.45 fF between the kick capacitors.
+
+**Comparator drawn tighter.** The comparator's output stage moved under its PMOS row and decide reaches the output inverter on Metal1. decide and tia now carry 3.1 fF each, and the time-outs are gone. At tt the coarse loop takes 2.8 to 3.7 ns and the fine loop 4.0 to 4.2 ns. transfer_error read 3.22 mV at tt, 3.21 mV at ss_cold and 3.66 mV at ff_hot (`signoff sim signoff/integrator1.toml transfer`, one corner at a time, 24 December 2026).
+
+**The transfer bench read part of the transfer as its start.** The bench resets Cf1 before every transfer and subtracts x read at tick 8.9. The reset ended at 8.5, on the same edge that moves Cs1's bottom plates from the input to the reference. On the extracted netlist that step couples into the outputs and summing nodes through the array's wiring, so x moved 1.1 mV (0.25 V step) to 2.3 mV (1 V step) between ticks 8.4 and 8.9 at tt, against 0.07 mV with the wiring capacitors left out. That part of the transfer was subtracted as if it were the start, and the error grew with the step. In the modulator Cf1 is reset only after RST_N, and nothing but the reference moves at 8.5. The bench's reset now ends at 7.5 and the start is read at 8.4. On the extracted netlist transfer_error reads 1.83 mV at tt, 2.19 mV at ss_cold and 2.09 mV at ff_hot, with no time-out (runs of the transfer deck as signoff writes it, 24 December 2026). The schematic, which has no wire loads now, reads 0.21 mV at tt, 0.12 mV at ss_cold and 0.07 mV at ff_hot on the same bench (`signoff sim signoff/integrator1.toml transfer --schematic`, 24 December 2026). The cause was found on copies of the extracted netlist with groups of wiring capacitors removed, run only to find it: without the summing nodes' couplings to the array's other nets the step-dependent part went, and without any wiring the error was 0.38 mV.
+
+**What is left.** The extracted transfer still has a direction-signed part of 1.2 mV at tt and 1.5 mV at ff_hot that leaves the output short of its step, against 0.35 mV the other way with no wiring capacitance. At ss_cold the error still grows with the step, from 0.4 to 2.2 mV. Neither is traced yet. The last of the 16 transfers reads 0.5 to 0.7 mV more than the others at tt and ff_hot and sets the figure there. It is the only one whose input does not change at the next sample, and x is read after the input switches close at tick 1, so the next input's step through the array's wiring may reach the reading, as it would reach integrator 2 in the modulator; this was not checked.
+
+**The modulator on the extracted integrator 1.** Every deck that holds integrator 1 now simulates its extracted netlist, and integrator 2 uses the drawn comparator, ramp control, steered source and common-mode feedback as extracted too. Most rows moved little (README, Results). Three did not:
+
+- common_mode_integrator1 read 10.37 mV at ff_hot, 4 MHz (7.48 mV at tt), against 1.12 mV at worst on the schematic. Integrator 2, whose own array is still a schematic, reads 4.26 mV. Not traced yet.
+- common_mode_start: the bench's kick steps, calibrated on the schematic for +100 mV, lift the extracted outputs by 87.9 mV (integrator 1) and 90.8 mV (integrator 2) at tt, so the start misses its 5 mV window at every corner. The outputs' wiring capacitance is the likely cause, not checked; the steps are not recalibrated yet.
+- comparator_loop_stability: the stability bench checks its open-loop copy of the comparator, a schematic, against the design's comparator, now extracted, and the check voids every run. The copy needs the extracted wiring.
