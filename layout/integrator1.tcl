@@ -13,36 +13,8 @@ foreach stale [glob -nocomplain $cell.mag $cell.gds] {
 }
 load $cell
 
-proc + {a b} {expr {$a + $b}}
-proc - {a b} {expr {$a - $b}}
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    rect metal1 [- $x 0.145] [- $y 0.105] [+ $x 0.145] [+ $y 0.105]
-    rect metal2 [- $x 0.1] [- $y 0.145] [+ $x 0.1] [+ $y 0.145]
-}
-
-proc via2 {x y} {
-    rect via2 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
-    rect metal2 [- $x 0.1] [- $y 0.145] [+ $x 0.1] [+ $y 0.145]
-    rect metal3 [- $x 0.145] [- $y 0.1] [+ $x 0.145] [+ $y 0.1]
-}
-
-proc m2v {x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect metal2 [- $x $half] $y1 [+ $x $half] $y2
-}
+# the blocks' scripts leave their own procedures of these names behind
+source [file join $here draw.tcl]
 
 proc m3h {y x1 x2} {rect metal3 $x1 [- $y 0.1] $x2 [+ $y 0.1]}
 

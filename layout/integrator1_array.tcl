@@ -1,20 +1,10 @@
 # Integrator 1 capacitor array, switches, kick and decoupling capacitors
 
 set top integrator1_array
-set build [file normalize [file join [file dirname [info script]] .. build layout]]
-file mkdir $build
-foreach stale [glob -nocomplain -directory $build $top.mag ${top}_*.mag $top.gds] {
-    file delete $stale
-}
-cd $build
-
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 units microns
 drc off
-# A fresh session opens on an empty (UNNAMED) cell, which would otherwise be written too
-if {"(UNNAMED)" in [cellname list allcells]} {
-    cellname rename (UNNAMED) $top
-}
-load $top
+open_cell $top
 
 # Floor plan
 # The p half lies west of the axis xc and the n half mirrors it to the east; u is the distance

@@ -5,6 +5,8 @@
 # align at 1.40 um and P diffusion bottoms at 3.94 um; N contacts reach Metal1 row R0,
 # P contacts R4, and the set gates also use row B under the N and row T over the P devices.
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Blocks drawn earlier in the same session may have left globals of these names.
 unset -nocomplain row halfrow pins reached reach track
 set u 0.255
@@ -446,18 +448,7 @@ for {set i 0} {$i <= 12} {incr i} {
     set track($i) [expr {0.26 + 0.42 * $i}]
 }
 
-# A stale ramp_control.mag would be loaded instead of a new cell.
-set build [file normalize [file join [file dirname [info script]] .. build layout]]
-file mkdir $build
-foreach stale [glob -nocomplain -directory $build ramp_control.mag ramp_control_*.mag ramp_control.gds] {
-    file delete $stale
-}
-cd $build
-# A fresh session opens on an empty (UNNAMED) cell, which would otherwise be written too
-if {"(UNNAMED)" in [cellname list allcells]} {
-    cellname rename (UNNAMED) ramp_control
-}
-load ramp_control
+open_cell ramp_control
 
 # The latches and set gates sit together in the middle to keep cmp and cmpb short, each set
 # gate next to the steering gates it feeds. The latch ends at 15: its keeper's dogbone

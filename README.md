@@ -43,7 +43,7 @@ Integrator 1 is 164.5 by 197.5 um. The capacitor array sits on top: Cs1 and Cf1 
 | Figure | Value | Run |
 |---|---|---|
 | integrator1.area_um2 | 32,489 um2 | signoff run signoff/integrator1.toml, 24 December 2026 |
-| integrator1.wiring_fF | WIRING fF, against 1.8 pF of Cf1 a side | the same |
+| integrator1.wiring_fF | 1,250 fF, all wiring of the cell; from a summing node to its output 9.6 fF a side, against 1.8 pF of Cf1 | the same |
 | transfer_error, extracted | 1.83 mV tt, 2.19 mV ss_cold, 2.09 mV ff_hot (limit 3 mV) | the same |
 
 ## Results
@@ -122,7 +122,9 @@ The project needs the machine's tools as installed: ngspice 45 with the kit's OS
     make long     # density at every corner and rate of its rows, without CI's time limits: hours
     make crossings  # each block's shortest bench at four crossing corners, outside CI (doc/crossings.md)
 
-`make` takes one and a half to two hours of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. `make test` took 60 minutes (3,586 s) on 8 cores in the sign-off run above, its last ten minutes beside four crossing runs. CI (`.ci/run`) installs make and tcl where they are missing, runs `make test` and prints signoff/pending.
+`make` takes one and a half to two hours of CPU on one core at 4 MHz (the design notes' timed run) and prints its progress every 16 samples. With the schematic integrator 1, `make test` took 60 minutes (3,586 s) on 8 cores (sign-off run of 23 December 2026). With the extracted integrator 1, `make signoff` took 91 minutes (5,448 s) in a working copy on 24 December 2026, with up to five ngspice runs of other work beside it in its first half hour; the whole-circuit runs cost about 18% more an iteration (design notes, timed run), and the power runs, which start after the transfer and offset runs, set its length. `make signoff` runs signoff/arkramp.toml and, beside it, signoff/integrator1.toml. CI (`.ci/run`) installs make and tcl where they are missing, checks for the machine's tools, runs `make test` and prints signoff/pending.
+
+The planted faults: a late coarse time-out in the controller (caught by logic_bench), a Cf1 unit miswired in integrator 1's schematic alone (caught by LVS), one column's top-plate trunk left off the summing-node bus in the layout script (LVS), and a Cf1 unit left open in the schematic and the layout alike, which LVS passes (caught by transfer_error on the extracted netlist).
 
 ## Open items
 

@@ -144,6 +144,8 @@ The looser sets would meet the budget, but they stop most runs, and the stops ar
 
 The power bench, with the controller's gate netlist on transistors, costs about 5,800 points and 330 s of CPU a sample, because every clock edge switches the flip-flops' clock nodes. Its run of two samples in reset and four counted took 38 minutes at 4 MHz and 40 at 1 MHz in the sign-off run.
 
+With integrator 1 extracted, `make signoff` in a working copy took 5,448 s on 24 December 2026, with up to five ngspice runs of other work beside it in its first half hour. Its specification rows took 4,295 s: the three extracted transfer runs and the offset samples came first, the power runs started 14 minutes in and took 55 minutes, and the six common-mode runs 45 to 55 minutes. The planted faults took 1,146 s, most of it the transfer runs of the fault that LVS passes, which now runs in integrator 1's own configuration beside the modulator's.
+
 The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) took 3,586 s, just inside the 60-minute limit and twice CI's aim of 30. Its specification rows took 2,753 s, set by the power runs (38 and 40 minutes) and the six common-mode runs (29 to 33 minutes), which ran side by side; the planted faults took 410 s. Its last ten minutes ran beside four crossing runs.
 
 ## Integrator 1 drawn
