@@ -56,8 +56,9 @@ test: rtl gates layout logic-test script-test signoff
 
 script-test:
 	tclsh tests/figures_test.tcl
+	tclsh tests/open_loop_test.tcl
 
-# Integrator 1's own run (its transfer row and two layout faults, six transfer runs) goes
+# Integrator 1's own run (its transfer row and three faults, six transfer runs) goes
 # beside the modulator's, whose last half hour holds only the power and common-mode runs.
 # Its output follows the modulator's.
 signoff: rtl gates layout

@@ -18,10 +18,12 @@
 .param modev = {fs_mhz > 2 ? vdd : 0}
 .param u = 0
 .param tstop = {sample0+(24*32+1)*tick}
-* kick steps: 1.09 and 0.62 V gave +97.5 and +96.1 mV over the three corners and both
-* rates (1.5 and 3.9 mV short of +100 on average), so both were scaled up by that much
-.param kick1 = 1.11
-.param kick2 = 0.64
+* kick steps, calibrated on the drawn integrator 1: 1.25 and 0.69 V lifted the outputs by
+* 104 to 106 mV (integrator 1) and 96 to 102 mV (integrator 2) by the ramp start, over the
+* corners and both rates, on top of the -2.7 to -8.8 mV that the reset leaves; both were
+* scaled to put the start nearest +100 mV at every corner
+.param kick1 = 1.28
+.param kick2 = 0.72
 .csparam tick = {tick}
 .csparam tstop = {tstop}
 .csparam sample0 = {sample0}

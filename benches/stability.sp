@@ -1,13 +1,14 @@
 * Arkramp stability bench: the comparators' transimpedance loops, broken at the operating point
 
 * The loop runs from sum through xmtia to tia and back through xmfeedback, all inside the
-* comparator, so it can't be opened from outside. The bench therefore carries a copy of the
-* comparator (comparator_open_loop below) whose only change is a break at the gate of xmtia,
-* and measures the loop there by double injection (a 0 V series source and a 0 A shunt
-* source, each driven in turn). Both sources carry no DC, so the operating point is the
-* closed loop's own and no ideal element sets it. The copy runs beside the design's
-* comparator from its own bias, and any difference in their operating points or in their
-* closed-loop response from the input to tia voids the figures.
+* comparator, so it can't be opened from outside. The bench therefore runs a copy of the
+* comparator, comparator_open_loop, whose only change is a break at the gate of xmtia, and
+* measures the loop there by double injection (a 0 V series source and a 0 A shunt source,
+* each driven in turn). Both sources carry no DC, so the operating point is the closed
+* loop's own and no ideal element sets it. benches/stability.tcl writes the copy from the
+* netlist under test, schematic or extracted, and runs this deck with it. The copy runs
+* beside the design's comparator from its own bias, and any difference in their operating
+* points or in their closed-loop response from the input to tia voids the figures.
 .param modev = {fs_mhz > 2 ? vdd : 0}
 
 * supplies, one per comparator so that each current is read alone, and the bias, one mirror
@@ -66,44 +67,6 @@ vbreak_known known_b known_p dc 0 ac 0
 ibreak_known 0 known_b dc 0 ac 0
 cknown_b known_b 0 0.5p
 
-* Copy of zero_crossing_comparator, device for device, with xmtia's gate on its own port.
-* sum is the driving side of the break and gate the loaded side.
-.subckt comparator_open_loop inp inn out outb en ibias sum gate vdd vss
-xmbias ibias ibias vss vss sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmtail tail ibias vss vss sg13_lv_nmos w=8u l=2u m=20 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmpbias bias_p ibias vss vss sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmpdiode bias_p bias_p vdd vdd sg13_lv_pmos w=1.5u l=1u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmcasp cascode_gate bias_p vdd vdd sg13_lv_pmos w=0.75u l=1u as=0.225p ad=0.225p ps=2.1u pd=2.1u
-xmcasd cascode_gate cascode_gate tail vss sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmnfeed bias_n bias_p vdd vdd sg13_lv_pmos w=1.5u l=1u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmndiode bias_n bias_n vss vss sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmin_p drain_n inp tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
-xmin_n drain_p inn tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
-xmcas_n pre_n cascode_gate drain_n vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
-xmcas_p pre_p cascode_gate drain_p vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
-xmsense_p sense inp tail vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsense_n sense inn tail vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsense sense sense vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmsource_n pre_n sense vdd vdd sg13_lv_pmos w=6u l=1u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmsource_p pre_p sense vdd vdd sg13_lv_pmos w=6u l=1u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmload_n pre_n pre_n vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmload_p pre_p pre_p vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmtail_m tail_m bias_n vss vss sg13_lv_nmos w=4u l=4u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmm_n mirror pre_n tail_m vss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmm_p sum pre_p tail_m vss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmmirror mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmmirror_out sum mirror vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtia tia gate vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtia_sink tia bias_n vss vss sg13_lv_nmos w=3.72u l=4u as=1.116p ad=1.116p ps=8.04u pd=8.04u
-xmfeedback sum vdd tia vss sg13_lv_nmos w=0.15u l=6u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xmdecide decide tia vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmdecide_sink decide bias_n vss vss sg13_lv_nmos w=3.72u l=4u as=1.116p ad=1.116p ps=8.04u pd=8.04u
-xmhold decide en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmout_n out decide vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xmout_p out decide vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-xmoutb_n outb out vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xmoutb_p outb out vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-.ends comparator_open_loop
 
 .control
 op

@@ -3,7 +3,7 @@
 set cell common_mode_feedback
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# a gate contact taken to Metal2; the pad grows along the gate for its area
+# a gate contact taken to Metal2, in place of draw.tcl's; the pad grows along the gate for its area
 proc gate {name k} {
     set x [gx $name $k]
     set y [gy $name]

@@ -139,3 +139,17 @@ proc pin {name layer x y {port 0}} {
         select clear
     }
 }
+
+# a gate contact taken up to Metal2, optionally moved sideways on Metal1 first
+proc gate {name k {shift 0}} {
+    set x [gx $name $k]
+    set y [gy $name]
+    if {$shift != 0} {
+        m1 $x [- $y 0.08] [+ $x $shift] [+ $y 0.08]
+        set x [+ $x $shift]
+    } else {
+        m1 [- $x 0.225] [- $y 0.105] [+ $x 0.225] [+ $y 0.105]
+    }
+    via1 $x $y
+    return [list $x $y]
+}

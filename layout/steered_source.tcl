@@ -3,20 +3,6 @@
 set cell steered_source
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# a gate contact taken up to Metal2, optionally moved sideways on Metal1 first
-proc gate {name k {shift 0}} {
-    set x [gx $name $k]
-    set y [gy $name]
-    if {$shift != 0} {
-        m1 $x [- $y 0.08] [+ $x $shift] [+ $y 0.08]
-        set x [+ $x $shift]
-    } else {
-        m1 [- $x 0.225] [- $y 0.105] [+ $x 0.225] [+ $y 0.105]
-    }
-    via1 $x $y
-    return [list $x $y]
-}
-
 # Metal1 stretched along a short strip, away from its gate, for the minimum area
 proc pad {name k} {
     set x [sx $name $k]
@@ -48,7 +34,7 @@ set right 21.8
 # The NMOS half is drawn from vss up and the PMOS half mirrors it from vdd
 # down, so every switch, cascode and unit of one half sits over its partner.
 
-# sink units: xnr, three fingers of xnc, the trim finger xnct, xnm; fine sink xnf
+# sink units: xnr, two fingers of xnc, two of xnct (trim), xnm; fine sink xnf
 device sink_units $n 1.0 1.02 w 1 l 2 nf 6 viasrc 0
 device xnf $n 16.2 1.02 w 0.3 l 4 nf 1 viasrc 0
 
@@ -75,7 +61,7 @@ device xprc $p 0.69 13.59 w 2 l 0.5 nf 1
 device xpcc $p 2.69 13.59 w 2 l 0.5 nf 4 conn_gates 1
 device xpfc $p 9.19 14.99 w 0.6 l 0.5 nf 1
 
-# source units: xpr, three fingers of xpc, the trim finger xpct; fine source xpf
+# source units: xpr, two fingers of xpc, two of xpct (trim); fine source xpf
 device source_units $p 0.69 18.1 w 2 l 2 nf 5 topc 0 botc 1 viasrc 0
 device xpf $p 15.89 18.1 w 0.6 l 4 nf 1 topc 0 botc 1 viasrc 0
 
@@ -90,7 +76,8 @@ m1v [sx xnf 1] 0.3 [yc xnf]
 foreach k {1 3 5} {m1v [sx source_units $k] [yc source_units] 21.25}
 m1v [sx xpf 1] [yc xpf] 21.25
 foreach name {sink_units source_units} {
-    m1 [gx $name 0] [- [gy $name] 0.08] [gx $name 3] [+ [gy $name] 0.08]
+    m1 [gx $name 0] [- [gy $name] 0.08] [gx $name 2] [+ [gy $name] 0.08]
+    m1 [gx $name 3] [- [gy $name] 0.08] [gx $name 4] [+ [gy $name] 0.08]
 }
 
 # cascode gate bars

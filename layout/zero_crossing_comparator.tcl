@@ -3,20 +3,6 @@
 set cell zero_crossing_comparator
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# a gate contact taken up to Metal2, optionally moved sideways on Metal1 first
-proc gate {name k {shift 0}} {
-    set x [gx $name $k]
-    set y [gy $name]
-    if {$shift != 0} {
-        m1 $x [- $y 0.08] [+ $x $shift] [+ $y 0.08]
-        set x [+ $x $shift]
-    } else {
-        m1 [- $x 0.225] [- $y 0.105] [+ $x 0.225] [+ $y 0.105]
-    }
-    via1 $x $y
-    return [list $x $y]
-}
-
 # a strip joined on Metal1 to its own gate contact row (diode or dummy)
 proc tie {name k} {
     set x [sx $name $k]

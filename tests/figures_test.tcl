@@ -1,28 +1,6 @@
 # Tests of the figure parsing and transfer-error arithmetic
 source [file join [file dirname [info script]] .. scripts figures.tcl]
-
-set cases [file join [file dirname [info script]] cases]
-set failures 0
-
-proc check {name condition} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass $name"
-    } else {
-        puts "FAIL $name"
-        incr failures
-    }
-}
-
-proc fails {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} message]} {
-        puts "pass $name ($message)"
-    } else {
-        puts "FAIL $name: no error"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 proc near {a b {tolerance 1e-12}} {
     return [expr {abs($a - $b) <= $tolerance}]

@@ -30,7 +30,7 @@ Each entry is a failure met while building and revising the transistor cut: what
 
 **Pair off at ss, 0.45 V common mode.** With fixed 45 uA load sources the narrower pair never toggled, because the tail fell to about 37 uA and the load diodes turned off. The load sources now follow a 1/8 replica of the pair.
 
-**Ringing transimpedance loop.** A feedback device of L = 10 um made the loop ring (the hysteresis reading went negative). It is now L = 6 um. The stability bench measures each loop with Middlebrook's double injection on a device-for-device copy of the comparator: the worst margin is 54 degrees, at ss_cold.
+**Ringing transimpedance loop.** A feedback device of L = 10 um made the loop ring (the hysteresis reading went negative). It is now L = 6 um. The stability bench measures each loop with Middlebrook's double injection on a copy of the comparator with the loop broken at xmtia's gate: the worst margin on the schematic is 54 degrees, at ss_cold.
 
 **Idle comparators at their threshold.** Between transfers both summing nodes of an integrator sit at the same level, so each comparator rested at its threshold and its output wandered through mid-rail, drawing crowbar current in the ramp control. The whole circuit stopped there with 'timestep too small' (0.543 us at tt with reltol 1e-3). The comparator now has an enable: while the transfer phase is low, a small PMOS holds the decision node at vdd and the output low, and the preamplifier and transimpedance stage stay biased. The enable rises with the transfer phase, one tick before the ramp. The same run now passes that point.
 
@@ -146,6 +146,8 @@ The power bench, with the controller's gate netlist on transistors, costs about 
 
 With integrator 1 extracted, `make signoff` in a working copy took 5,448 s on 24 December 2026, with up to five ngspice runs of other work beside it in its first half hour. Its specification rows took 4,295 s: the three extracted transfer runs and the offset samples came first, the power runs started 14 minutes in and took 55 minutes, and the six common-mode runs 45 to 55 minutes. The planted faults took 1,146 s, most of it the transfer runs of the fault that LVS passes, which now runs in integrator 1's own configuration beside the modulator's.
 
+`.ci/run` on a clean clone of the same sources, with nothing else on the machine, took 3,381 s (56 minutes) on 24 December 2026.
+
 The sign-off run of 23 December 2026 (`make test` on a clean clone, 8 cores) took 3,586 s, just inside the 60-minute limit and twice CI's aim of 30. Its specification rows took 2,753 s, set by the power runs (38 and 40 minutes) and the six common-mode runs (29 to 33 minutes), which ran side by side; the planted faults took 410 s. Its last ten minutes ran beside four crossing runs.
 
 ## Integrator 1 drawn
@@ -160,8 +162,8 @@ Integrator 1 is drawn by Magic Tcl scripts under layout/, one a block and one th
 
 **What is left.** The extracted transfer still has a direction-signed part of 1.2 mV at tt and 1.5 mV at ff_hot that leaves the output short of its step, against 0.35 mV the other way with no wiring capacitance. At ss_cold the error still grows with the step, from 0.4 to 2.2 mV. Neither is traced yet. The last of the 16 transfers reads 0.5 to 0.7 mV more than the others at tt and ff_hot and sets the figure there. It is the only one whose input does not change at the next sample, and x is read after the input switches close at tick 1, so the next input's step through the array's wiring may reach the reading, as it would reach integrator 2 in the modulator; this was not checked.
 
-**The modulator on the extracted integrator 1.** Every deck that holds integrator 1 now simulates its extracted netlist, and integrator 2 uses the drawn comparator, ramp control, steered source and common-mode feedback as extracted too. Most rows moved little (README, Results). Three did not:
+**The modulator on the extracted integrator 1.** Every deck that holds integrator 1 now simulates its extracted netlist, and integrator 2 uses the drawn comparator, ramp control, steered source and common-mode feedback as extracted too. Most rows moved little (README, Results). Three did not, and each was mended:
 
-- common_mode_integrator1 read 10.37 mV at ff_hot, 4 MHz (7.48 mV at tt), against 1.12 mV at worst on the schematic. Integrator 2, whose own array is still a schematic, reads 4.26 mV. Not traced yet.
-- common_mode_start: the bench's kick steps, calibrated on the schematic for +100 mV, lift the extracted outputs by 87.9 mV (integrator 1) and 90.8 mV (integrator 2) at tt, so the start misses its 5 mV window at every corner. The outputs' wiring capacitance is the likely cause, not checked; the steps are not recalibrated yet.
-- comparator_loop_stability: the stability bench checks its open-loop copy of the comparator, a schematic, against the design's comparator, now extracted, and the check voids every run. The copy needs the extracted wiring.
+- common_mode_integrator1 read 10.37 mV at ff_hot, 4 MHz (7.48 mV at tt), against 1.12 mV at worst on the schematic. The common-mode bench, run with integrator 1's output and summing-node common mode and cmc printed at five points of every sample (tt and ff_hot at 4 MHz, extracted, and tt on the schematic, 24 December 2026), showed a settled offset, not a slow recovery: the extracted outputs settled 7.5 mV (tt) and 10.3 mV (ff_hot) below vcm by sample 15, the schematic's within 0.7 mV. The islands' wiring changes each sample's common-mode charge (the transfer gate's fall drops the outputs by 30 mV instead of 68 mV, and the summing-node tie gives back 15 mV instead of 45 mV), and the feedback has no gain beyond its sense capacitors: the common mode settles where cmc and cmcp have moved far enough from vbn and vbp to balance that charge. Two of each coarse half's four fingers now sit on the trim gates, which halves the offset for a given charge. On the extracted netlist the row reads 1.45 to 5.99 mV (ff_hot, 4 MHz) over the corners and rates, integrator 2 1.23 to 3.47 mV, and transfer_error 1.84 mV at tt and 2.20 mV at ss_cold (`signoff sim`, 24 December 2026).
+- common_mode_start: the bench's kick steps, calibrated on the schematic for +100 mV, lifted the extracted outputs by 87.9 mV (integrator 1) and 90.8 mV (integrator 2) at tt, so the start missed its 5 mV window at every corner. The drawn outputs carry about 12% more capacitance, and with the second trim finger the feedback takes back more of the step before the ramp starts. At kick steps of 1.25 and 0.69 V the worst error was 6.68 mV (integrator 2 at ss_cold, 4 MHz); the steps were then scaled from that run's lifts to 1.28 and 0.72 V, whose figures come from the sign-off run and were not run beforehand.
+- comparator_loop_stability: the stability bench checked its open-loop copy of the comparator, a hand-written schematic, against the design's comparator, now extracted, and the check voided every run. The bench is now a command (benches/stability.tcl) that writes the copy from the netlist under test, schematic or extracted, with only xmtia's gate moved to the break, and runs the deck with it. On the extracted comparator the worst margin is 64.3 degrees at ss_cold, 1 MHz (78.4 at tt, 95.5 at ff_hot), against 67.0 at tt on the schematic (`signoff sim signoff/arkramp.toml stability`, each corner, and with --schematic at tt, 24 December 2026). The wiring on the comparator's inner nodes lowers the loop's unity-gain frequency (74 against 101 MHz at tt, 4 MHz), which adds margin.
