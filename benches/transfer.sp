@@ -5,10 +5,11 @@
 * from 0.25 to 1 V differential. Four samples after power-up repeat the first step and are not
 * counted, so the first counted transfer comes after the 1 us that the bias has to start.
 
-* x is read across Cf1 (outputs less summing nodes) at tick 2.9 of the next sample, once the
-* summing nodes have been tied to vcm (from tick 0.5) and before the reset, so it is the value
-* that the next stages sample. At the end of the ramp the summing nodes still carry the
-* overshoot cancellation's kick, which the tie takes back. x before the reference step (tick
+* x is read across Cf1 (outputs less summing nodes) at tick 2.9 of the next sample, after the
+* summing nodes have been tied to vcm (from tick 0.5) and before the reset. The next stages
+* take x1 earlier: Cq1 and the tracking Cs2 pair let it go at tick 0 (the pair's top plates at
+* 0.5), before the tie. At the end of the ramp the summing nodes still carry the overshoot
+* cancellation's kick, which the tie takes back. x before the reference step (tick
 * 8.4) is subtracted, because at ss_cold the reset leaves up to about 7 mV on Cf1. The step
 * at 8.5 couples into the outputs through the array's wiring and belongs to the transfer.
 .include design/integrator2.spice

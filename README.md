@@ -44,7 +44,7 @@ Integrator 1 is 164.5 by 197.5 um. The capacitor array sits on top: Cs1 and Cf1 
 |---|---|---|
 | integrator1.area_um2 | 32,489 um2 | signoff run signoff/integrator1.toml, 24 December 2026 |
 | integrator1.wiring_fF | 1,250 fF, all wiring of the cell; from a summing node to its output 9.6 fF a side, against 1.8 pF of Cf1 | the same |
-| transfer_error, extracted | 1.83 mV tt, 2.19 mV ss_cold, 2.09 mV ff_hot (limit 3 mV) | the same |
+| transfer_error, extracted | 1.83 mV tt, 2.19 mV ss_cold, 2.09 mV ff_hot (limit 3 mV), with the decision alternating every sample; at ss_cold the error also depends on the previous decision, which this bench does not exercise | the same |
 
 ## Results
 
@@ -54,7 +54,7 @@ Two runs give the figures. The schematic column is the sign-off run of 23 Decemb
 |---|---|---|---|---|---|
 | sndr | at least 72 dB | not built (model) | | | open |
 | model_agreement | at most 4 mV | not built (model) | | | open |
-| transfer_error | at most 3 mV | 0.23 mV | 2.19 mV (1.83 to 2.19) | ss_cold, 4 MHz | met |
+| transfer_error | at most 3 mV | 0.23 mV | 2.19 mV (1.83 to 2.19) | ss_cold, 4 MHz, with the decision alternating every sample; at ss_cold the error also depends on the previous decision, which this bench does not exercise | met |
 | comparator_offset | sigma at most 5 mV | 4.15 mV | 3.57 mV | tt, 4 MHz, 30 samples | met |
 | ktc_noise | at most 30 uV | 19.3 uV | 19.0 uV | ff_hot, 125 C | met |
 | density_high_4mhz, density_low_4mhz | 0.73 to 0.77, 0.23 to 0.27 | 0.75 and 0.25 at every corner, outside CI (make long, 24 December 2026) | not run | | open: not judged in CI |
@@ -73,7 +73,7 @@ Two runs give the figures. The schematic column is the sign-off run of 23 Decemb
 | hold_droop | at most 0.006 | 0.0014 | 0.0010 | ff_hot, 1 MHz |
 | ron_summing_path, ron_input, ron_bottom, ron_adder | 2, 5, 5, 4 kOhm | 1.61, 4.44, 3.87, 3.03 kOhm | 1.61, 4.44, 3.87, 3.03 kOhm | ss_cold |
 | driver_stress | at most 1.65 V | 1.37 V | 1.37 V | ff_hot |
-| startup_ibias_peak | at most 1.65 V | 0.97 V | 0.97 V | ss_cold |
+| startup_ibias_peak | at most 1.65 V | 0.97 V | 0.97 V | ss_cold, VDD and IBIAS ramped together in 100 ns |
 | quantizer_decision_errors, quantizer_decision_time | 0, at most 3.9 ns | 0, 1.42 ns | 0, 1.42 ns | ss_cold |
 | transfer_coarse_timeouts, transfer_fine_timeouts | 0 | 0, 0 | 0, 0 | every corner |
 | common_mode_start | within 5 mV of +100 mV | 3.9 mV | 6.68 mV before the bench's kick steps were rescaled to 1.28 and 0.72 V; the rescaled figure is in the sign-off run's table, not here | ss_cold, 4 MHz |
@@ -87,10 +87,10 @@ Three rows moved with extraction and were mended (design notes, Integrator 1 dra
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | analog in | input around VCM, full scale 0.5 V differential |
+| INP, INN | analog in | input around VCM, full scale 0.5 V differential; driven through at most 1 kOhm with about 1 pF at the pin, as in every bench. A sensor of higher output resistance needs a buffer, because Cs1 does not settle in its sampling phase otherwise |
 | VREFP, VREFN | analog in | VCM + 0.25 V and VCM - 0.25 V, from the bench |
 | VCM | analog in | 0.55 V |
-| IBIAS | analog in | 5 uA into the pin |
+| IBIAS | analog in | 5 uA into the pin, from a source whose output cannot rise above 1.32 V (for example a current mirror on a 1.08 to 1.32 V supply). A source of higher compliance drives the pin above 1.65 V when VDD ramps slowly or comes up after IBIAS |
 | CLK | digital in | 32 times the sample rate (128 or 32 MHz) |
 | RST_N | digital in | asynchronous reset, active low; one reset sample follows its release |
 | MODE | digital in | 1 for 4 MHz, 0 for 1 MHz; changed only in reset |
