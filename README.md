@@ -87,7 +87,7 @@ Three rows moved with extraction and were mended (design notes, Integrator 1 dra
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | analog in | input around VCM, full scale 0.5 V differential; driven through at most 1 kOhm with about 1 pF at the pin, as in every bench. A sensor of higher output resistance needs a buffer, because Cs1 does not settle in its sampling phase otherwise |
+| INP, INN | analog in | input around VCM, full scale 0.5 V differential; driven through at most 1 kOhm with about 1 pF at the pin, as in every bench that samples them. A sensor of higher output resistance needs a buffer, because Cs1 does not settle in its sampling phase otherwise |
 | VREFP, VREFN | analog in | VCM + 0.25 V and VCM - 0.25 V, from the bench |
 | VCM | analog in | 0.55 V |
 | IBIAS | analog in | 5 uA into the pin, from a source whose output cannot rise above 1.32 V (for example a current mirror on a 1.08 to 1.32 V supply). A source of higher compliance drives the pin above 1.65 V when VDD ramps slowly or comes up after IBIAS |
